@@ -92,12 +92,15 @@ xmp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=2
 xmp1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6         ; 2 uA to the tail diode
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.6 ps=12.6          ; tail diode, the OTA tail unit, 48 um2 for 1 % matching
 xmp2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; 0.5 uA
-xmn2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=9 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; weak diode, vth + 2.5 vov for the nmos cascode
+xmn2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=9 ad=0.16 as=0.16 pd=1.68 ps=1.68    ; weak diode, puts the bottom node at 0.26 V (ss_hot), splitting the low-end room between the nmos cascode and the degenerated bottom unit
 xmn3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58     ; about 0.5 uA
 xmp3 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; weak diode, leaves the top units 50 mV above vdsat
 xmp4 vbcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6        ; top unit, 2 uA into two bottom units
-xmn4a vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; OTA bottom unit at its 1 uA, CMFB reference
-xmn4b vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xmn4a
+xmn4a vbcm vbcm dcm vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; OTA bottom unit at its 1 uA, CMFB reference
+xmn4b vbcm vbcm dcm vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xmn4a
+xrc0 dcm dc1 vss sky130_fd_pr__res_high_po_0p35 l=9     ; the OTA's degeneration resistor, three in series at a third of its current
+xrc1 dc1 dc2 vss sky130_fd_pr__res_high_po_0p35 l=9     ; as xrc0
+xrc2 dc2 vss vss sky130_fd_pr__res_high_po_0p35 l=9     ; as xrc0
 
 * --------------------------------------------------------------------------
 * Estimated wire loads

@@ -8,7 +8,8 @@
 * from repeated instances of the biasgen diode's geometry, because the kit's
 * model bins make a wider or multi-finger device track it badly across
 * corners (11.0 to 13.7 for a nominal 10 between ff and ss cold). Junction
-* areas are estimates, w x 0.29 um for each diffusion.
+* areas are estimates, w x 0.29 um for each diffusion. Wire loads come from
+* the extraction of the drawn cell.
 
 .subckt ota inp inn outp outn sensep sensen cmfb tail vbp vbpc vbnc vbn
 + vbcm vcm ph1 ph1b ph2 ph2b vdd vss
@@ -44,18 +45,24 @@ xm5a outn vbpc fa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=2
 xm5b outp vbpc fb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; matched to xm5a
 xm3a outn vbnc ba vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; nmos cascode, 6 uA, gm/ID 15.8
 xm3b outp vbnc bb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; matched to xm3a
-xm2a0 ba cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; bottom unit, 1 uA, gm/ID 12.2, vdsat 0.15 V and 8 um2 against thermal and flicker noise
-xm2a1 ba cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2a2 ba cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2a3 ba cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2a4 ba cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2a5 ba cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b0 bb cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b1 bb cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b2 bb cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b3 bb cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b4 bb cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b5 bb cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2a0 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; bottom unit, 1 uA, gm/ID 12.2, vdsat 0.15 V and 8 um2 against thermal and flicker noise
+xm2a1 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2a2 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2a3 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2a4 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2a5 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2b0 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2b1 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2b2 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2b3 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2b4 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2b5 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+
+* The kit's nfet_01v8 has a noise gamma near 2.2, so bare bottom units would be
+* the largest noise source. One resistor a side under them brings their
+* gamma to 0.94 in the sizing flow, at the cost of 68 mV of swing headroom.
+xrda da vss vss sky130_fd_pr__res_high_po_0p35 l=9     ; degeneration, 11.3 kohm at ss high R, 9.0 at low R, 85 C
+xrdb db vss vss sky130_fd_pr__res_high_po_0p35 l=9     ; matched to xrda
 
 * --------------------------------------------------------------------------
 * Switched-capacitor CMFB
@@ -86,15 +93,5 @@ xs3nn cstn ph2 sensen vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=
 xs3np cstn ph2b sensen vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; as xs1pp
 xs4nn csbn ph2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; as xs1pn
 xs4np csbn ph2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; as xs1pp
-
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-cwfa fa vss 5f          ; estimate, fold node
-cwfb fb vss 5f          ; estimate, fold node
-cwtl tailn vss 3f       ; estimate
-cwcm cmfb vss 5f        ; estimate, runs to both bottom sources
-cwop outp vss 8f        ; estimate, drain to pin
-cwon outn vss 8f        ; estimate, drain to pin
 
 .ends ota

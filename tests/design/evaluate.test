@@ -94,6 +94,17 @@ test evaluate-2.5 {cascode Vdsat is taken at the squeezed end of the swing} {
         [near [dict get $result stacks nmos] $expected 1e-9]
 } {1 1}
 
+test evaluate-2.6 {the degeneration drop comes out of the NMOS stack} {
+    set saved $::spec
+    dict set ::spec degeneration high 1e4
+    set result [evaluate_with {vdsat {0.1 0.1} gdsid {0.01 0.01}} {vdsat {0.1 0.1} gdsid {0.01 0.01}}]
+    set ::spec $saved
+    # the 5 uA cascode current drops 50 mV on 10 kohm
+    list [near [dict get $result drop] 0.05 1e-9] \
+        [near [dict get $result stacks nmos] [expr {0.41 - 0.2 - 0.05}] 1e-9] \
+        [near [dict get $result stacks pmos] 0.21 1e-9]
+} {1 1 1}
+
 # ----------------------------------------------------------------------
 # Checks and ranking
 # ----------------------------------------------------------------------
@@ -124,9 +135,9 @@ test evaluate-3.3 {a short NMOS stack fails the swing} {
     dict get [verdicts [fake_result {pmos 0.12 nmos -0.01} 240e-6]] swing
 } 0
 
-test evaluate-3.4 {noise fails just above 250 uV} {
-    list [dict get [verdicts [fake_result {pmos 0.1 nmos 0.1} 249e-6]] noise] \
-        [dict get [verdicts [fake_result {pmos 0.1 nmos 0.1} 251e-6]] noise]
+test evaluate-3.4 {noise fails just above the 240 uV target} {
+    list [dict get [verdicts [fake_result {pmos 0.1 nmos 0.1} 239e-6]] noise] \
+        [dict get [verdicts [fake_result {pmos 0.1 nmos 0.1} 241e-6]] noise]
 } {1 0}
 
 test evaluate-3.5 {a UGF below the settling requirement fails} {
@@ -160,7 +171,8 @@ test evaluate-3.10 {rank sums the relative excess of failed checks only} {
     set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 270e-6] {itail 5e-6 total 24e-6}]
     dict set result checks [gmid::checks $spec $result]
     lassign [gmid::rank $result] count excess current total noise
-    list $count [near $excess 0.28 1e-9] $current $total $noise
+    # (270 - 240) / 240 for noise and (24 - 20) / 20 for current
+    list $count [near $excess 0.325 1e-9] $current $total $noise
 } {2 1 5e-6 24e-6 270e-6}
 
 # ----------------------------------------------------------------------

@@ -75,6 +75,7 @@ proc synthetic_spec {{changes {}}} {
         dict set spec cells $role l 1
     }
     dict set spec input_lengths {1}
+    dict set spec degeneration {w 0.35 l 9 high 0 low 0}
     return [dict merge $spec $changes]
 }
 

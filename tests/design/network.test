@@ -131,6 +131,27 @@ test network-4.4 {each gamma weights its own device} {
         [expr {2.4 * (1.0 + 3.2e-4 / 1.2e-4)}] 1e-12
 } 1
 
+test network-4.6 {degeneration divides the output conductance by 1 + (gm + gmb + gds) R} {
+    set device [gmid::degenerated {gm 1e-4 gmb 2e-5 gds 1e-6 id 1e-5} 1e4]
+    list [near [dict get $device gds] [expr {1e-6 / 2.21}] 1e-15] [dict get $device gm]
+} {1 1e-4}
+
+test network-4.7 {degeneration gamma at x = 1 and x = 0} {
+    # (gamma + x) / (1 + x)^2 with x = gm R and no body effect
+    list [near [gmid::degenerated_gamma 2.0 {gm 1e-4 gmb 0} 1e4] 0.75 1e-12] \
+        [near [gmid::degenerated_gamma 2.0 {gm 1e-4 gmb 0} 0] 2.0 1e-12]
+} {1 1}
+
+test network-4.8 {a stronger degeneration lowers the gamma} {
+    set device {gm 7.3e-5 gmb 1.5e-5}
+    expr {[gmid::degenerated_gamma 2.3 $device 2e4] < [gmid::degenerated_gamma 2.3 $device 1e4]}
+} 1
+
+test network-4.9 {body effect enters the degeneration loop} {
+    # gmb = gm: x = 2, (2 + 2 x 2) / 9
+    near [gmid::degenerated_gamma 2.0 {gm 1e-4 gmb 1e-4} 1e4] [expr {6.0 / 9.0}] 1e-12
+} 1
+
 # alpha 1 at 85 C, 47 fF units, beta2 0.6 into 2 pF, beta1 0.9 into 1.3 pF
 set parts [gmid::noise_parts $spec 1.0 0.6 2e-12 0.9 1.3e-12 47e-15]
 
