@@ -8,6 +8,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] rewire.tcl]
 source [file join [file dirname [info script]] held.tcl]
+source [file join [file dirname [info script]] amplifier.tcl]
 
 set root      [pwd]
 set directory $env(SIGNOFF_DIR)
@@ -15,23 +16,21 @@ set directory $env(SIGNOFF_DIR)
 # --------------------------------------------------------------------------
 # Netlist facts
 # --------------------------------------------------------------------------
-# OTA amplifier devices (not its CMFB switches), with their model names
 proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     return $text
 }
-set devices {}
-foreach line [split [read_text [file join $root cells ota.spice]] \n] {
-    if {[regexp {^(xm\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S+)} $line - name model]} {
-        lappend devices $name $model
-    }
-}
-if {[llength $devices] < 20} {
-    puts stderr "noise: found only [expr {[llength $devices] / 2}] OTA devices"
+
+# OTA amplifier devices (not its CMFB switches), from the netlist that is
+# simulated, which may be the extracted OTA
+if {[catch {amplifier::devices $env(SIGNOFF_NETLIST) [file join $root cells ota.spice]} devices]} {
+    puts stderr "noise: $devices"
     exit 1
 }
+set vectors [amplifier::vectors $devices xdut.xota]
+set resistors [llength [lsearch -all -index 0 $vectors resistor]]
 
 # unit counts of the arrays, from the netlist that is simulated
 set counts {c1 0 c2 0 c3 0}
@@ -59,14 +58,19 @@ set state {
 }
 set circuit [rewire::bonas $root {} [concat [held::closure] $state]]
 
-# Sum of the OTA devices' densities squared, total and flicker part
+# Sum of the OTA devices' densities squared: total, flicker part and the
+# resistors' share
 proc summed {} {
-    global devices
+    global vectors
     set lines "setplot previous\nlet flicker = 0 * frequency\nlet total = 0 * frequency\n"
-    foreach {name model} $devices {
-        set vector "onoise.m.xdut.xota.$name.m$model"
-        append lines "let total = total + $vector^2\n"
-        append lines "let flicker = flicker + $vector.1overf^2\n"
+    append lines "let resistive = 0 * frequency\n"
+    foreach vector $vectors {
+        lassign $vector kind total flicker
+        append lines "let total = total + $total^2\n"
+        append lines "let flicker = flicker + $flicker^2\n"
+        if {$kind eq "resistor"} {
+            append lines "let resistive = resistive + $total^2\n"
+        }
     }
     return $lines
 }
@@ -75,12 +79,15 @@ set deck [rewire::deck "held-phase noise" $circuit $root]
 append deck ".include $root/benches/trim.ctl\n"
 append deck ".control\nprint @c.xdut.xcp.xc1_00.c1\[capacitance\]\n[held::clocked]"
 append deck [held::hold 0]
-append deck "noise v(xdut.c2d) vsp dec 20 1 2g 1\n[summed]wrdata noise_ph2.dat total flicker\n"
+append deck "noise v(xdut.c2d) vsp dec 20 1 2g 1\n[summed]wrdata noise_ph2.dat total flicker resistive\n"
 append deck [held::hold 1]
-append deck "noise v(outp,outn) vsp dec 20 1 2g 1\n[summed]wrdata noise_ph1.dat total flicker\n"
+append deck "noise v(outp,outn) vsp dec 20 1 2g 1\n[summed]wrdata noise_ph1.dat total flicker resistive\n"
 append deck ".endc\n[rewire::finish $root]"
 
 cd $directory
+set channel [open amplifier.txt w]
+puts $channel [amplifier::table $devices]
+close $channel
 set log [rewire::run noise $deck]
 held::check noise $log {ph2 ph1}
 if {![regexp {capacitance\] = (\S+)} $log - unit]} {
@@ -101,8 +108,21 @@ set corner [measure::corner_from_pole $pole 1e6]
 # Wideband thermal noise is sampled whole. The ph1 part adds once at the
 # converter's sample. The ph2 part is frozen on C2 and decays by the pole
 # in each later cycle, so its power grows by 1 / (1 - p^2).
-lassign [measure::read_columns noise_ph2.dat] frequency total2 - flicker2
-lassign [measure::read_columns noise_ph1.dat] frequency1 total1 - flicker1
+lassign [measure::read_columns noise_ph2.dat] frequency total2 - flicker2 - resistive2
+lassign [measure::read_columns noise_ph1.dat] frequency1 total1 - flicker1 - resistive1
+
+# The summed resistors must add noise in both phases, so that a kit poly
+# resistor left noiseless by ngspice fails the bench instead of lowering it.
+if {$resistors} {
+    foreach phase {2 1} {
+        foreach value [set resistive$phase] {
+            if {!($value > 0)} {
+                puts stderr "noise: the OTA's resistors make no noise in the ph$phase run"
+                exit 1
+            }
+        }
+    }
+}
 set high [lindex $frequency end]
 set thermal2 [lmap t $total2 f $flicker2 {expr {$t - $f}}]
 set thermal1 [lmap t $total1 f $flicker1 {expr {$t - $f}}]
