@@ -74,3 +74,34 @@ proc held::check {name log phases} {
         }
     }
 }
+
+# Control lines for the four Tian probe runs: differential and common mode,
+# each with voltage and then current injection, written to MODE_voltage.dat
+# and MODE_current.dat. The probe sources vprp, vprn, iprp and iprn take
+# their AC values from vacp, vacn, iacp and iacn. Prefix is the path of the
+# instance that holds them ("xdut." or "").
+proc held::probe_runs {prefix} {
+    set sources [expr {$prefix eq "" ? "" : "v.$prefix"}]
+    set lines ""
+    foreach {mode sign combine} {dm -1 - cm 1 +} {
+        foreach {source other file} {v i voltage i v current} {
+            append lines "alterparam ${other}acp = 0\nalterparam ${other}acn = 0\n"
+            append lines "alterparam ${source}acp = 1\nalterparam ${source}acn = $sign\nreset\n"
+            append lines "ac dec 40 1k 1g\n"
+            append lines "let probe_v = (v(${prefix}drvp) $combine v(${prefix}drvn)) / 2\n"
+            append lines "let probe_i = (i(${sources}vprp) $combine i(${sources}vprn)) / 2\n"
+            append lines "wrdata ${mode}_$file.dat probe_v probe_i\n"
+        }
+    }
+    return $lines
+}
+
+# Prints the margin and unity-gain frequency of both loops from the files
+# that probe_runs wrote
+proc held::report_margins {} {
+    foreach mode {dm cm} {
+        set result [measure::probe_margin ${mode}_voltage.dat ${mode}_current.dat]
+        puts [format "pm_%s_deg = %.2f" $mode [dict get $result pm_deg]]
+        puts [format "ugf_%s_mhz = %.3f" $mode [expr {[dict get $result ugf_hz] / 1e6}]]
+    }
+}

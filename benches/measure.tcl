@@ -762,3 +762,19 @@ proc measure::phase_margin {freqs T} {
 
     return [dict create pm_deg [expr {180.0 + $phase * 180.0 / $pi}] ugf_hz $crossing]
 }
+
+# Margin of a loop from the two probe runs that ngspice wrote with wrdata
+# (frequency, probe voltage, frequency, probe current, each re and im), the
+# first with voltage and the second with current injection
+proc measure::probe_margin {voltage_path current_path} {
+    lassign [read_columns $voltage_path] freqs vvr vvi - ivr ivi
+    lassign [read_columns $current_path] other cvr cvi - cir cii
+    if {[llength $other] != [llength $freqs]} {
+        Fail "$current_path has [llength $other] points, $voltage_path [llength $freqs]"
+    }
+    set ratio {}
+    foreach a $vvr b $vvi c $ivr d $ivi e $cvr f $cvi g $cir h $cii {
+        lappend ratio [tian [list $a $b] [list $c $d] [list $e $f] [list $g $h]]
+    }
+    return [phase_margin $freqs $ratio]
+}

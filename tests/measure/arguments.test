@@ -25,6 +25,7 @@ foreach command {
     {measure::percent_error 1}
     {measure::held_power 1}
     {measure::ktc_power 1 1 1}
+    {measure::probe_margin a.dat}
 } {
     test missing-[incr index] "missing argument: $command" -body $command \
         -returnCodes error -match glob -result {wrong # args: should be "measure::*"}
@@ -32,6 +33,6 @@ foreach command {
 
 test public-procs {the public procs are all covered above} {
     lsort [lmap name [info procs ::measure::\[a-z\]*] {namespace tail $name}]
-} {average corner_from_pole crossings geometric_fit held_power integrate ktc_power lowpass_power percent_error phase_margin phase_settling read_columns sample settled_after tian tone value_at wander worst}
+} {average corner_from_pole crossings geometric_fit held_power integrate ktc_power lowpass_power percent_error phase_margin phase_settling probe_margin read_columns sample settled_after tian tone value_at wander worst}
 
 cleanupTests

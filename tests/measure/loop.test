@@ -201,6 +201,16 @@ test margin-ngspice {margin from the ngspice probe runs} {
     list [near [dict get $result pm_deg] $margin 0.5] [relative [dict get $result ugf_hz] $crossing 0.01]
 } {ok ok}
 
+test margin-files {margin read from the two probe files} {
+    set result [measure::probe_margin [file join $cases tian_v.dat] [file join $cases tian_i.dat]]
+    lassign [twoPoleMargin $gain $fp1 $fp2] crossing margin
+    list [near [dict get $result pm_deg] $margin 0.5] [relative [dict get $result ugf_hz] $crossing 0.01]
+} {ok ok}
+
+test margin-files-missing {a missing probe file is refused} -body {
+    measure::probe_margin [file join $cases tian_v.dat] [file join $cases no_such.dat]
+} -returnCodes error -match glob -result "measure: *no_such.dat*"
+
 test margin-exact-crossing {a sample exactly at |T| = 1} {
     set result [measure::phase_margin {1 10 100} {{4 0} {0 -1} {0 -0.5}}]
     list [near [dict get $result pm_deg] 90.0 1e-9] [near [dict get $result ugf_hz] 10.0 1e-9]

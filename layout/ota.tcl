@@ -1,0 +1,453 @@
+# ==========================================================================
+# ota.tcl                draws the cell ota of cells/ota.spice in Magic
+# ==========================================================================
+# Coordinates are in um with x = 0 on the axis of symmetry. Side A (xm1a,
+# xm4a*, xm5a, xm3a, xm2a*, xrda, the p half of the CMFB) lies left, side B
+# right, and the unit rows interleave.
+#
+#   nwell  P1  top units         D ABBA ABBA ABBA D
+#          P2  pmos cascodes     D A B D
+#   psub   N1  nmos cascodes     D A B D
+#          N2  bottom units      D ABBA ABBA ABBA D
+#          N3  resistors D A B D, the CMFB halves in its sides
+#          N4  input pair        D ABBA ABBA ABBA D   (a finger an instance)
+#          N5  tail units        D TTTTTT D
+# Wiring: m1 in the devices and gate buses, m2 tracks along the rows, m3
+# trunks between them, m4 to the MIM top plates.
+
+# --------------------------------------------------------------------------
+# Counts and sizes (um); a change here redraws the cell
+# --------------------------------------------------------------------------
+set n_top  6 ;  set top_w 10  ; set top_l 4      ;# xm4a*/xm4b*, units a side
+set n_bot  6 ;  set bot_w 2   ; set bot_l 4      ;# xm2a*/xm2b*, units a side
+set n_tail 6 ;  set tail_w 6  ; set tail_l 8     ;# xmt*
+set in_w 36  ;  set in_l 0.5  ; set in_nf 6      ;# xm1a/xm1b
+set pc_w 10  ;  set pc_l 0.5  ; set pc_nf 2      ;# xm5a/xm5b
+set nc_w 4   ;  set nc_l 0.5                     ;# xm3a/xm3b
+set rd_l 9                                       ;# xrda/xrdb, res_high_po_0p35
+set cc_s 6.9 ;  set cs_s 3.4                     ;# MIM squares, Cc and Cs
+set swn_w 0.42 ; set swn_l 0.15                  ;# CMFB nfet_01v8_lvt switches
+set swp_w 0.42 ; set swp_l 0.35                  ;# CMFB pfet_01v8_lvt switches
+set n_dummy 1                                    ;# dummies at each row end
+
+# Spacing
+set gap       0.6  ;# diffusion to diffusion along a row
+set ringgap   0.8  ;# outer diffusion to a guard ring's centre line
+set res_pitch 3.0  ;# resistor to resistor
+set sw_pitch  2.5  ;# CMFB switch column to column
+# m3 trunk columns, |x|: tailn on the axis, then da/db, ba/bb, outn/outp, fa/fb
+set x_tailn 0 ; set x_d [expr {$res_pitch / 2.0}] ; set x_b 2.5 ; set x_out 3.5 ; set x_f 5.0
+
+# Start clean: Magic would load an old ota.mag and draw over it.
+file mkdir build/layout
+file delete -force build/layout/ota.gds {*}[glob -nocomplain build/layout/*.mag]
+cd build/layout
+
+if {[catch {
+
+# Kit rules that place the generators' terminals
+set g2d [dict get $sky130::ruleset gate_to_diffcont]  ;# gate edge to S/D contact centre
+set ce  [expr {[dict get $sky130::ruleset contact_size] / 2.0 + [dict get $sky130::ruleset diff_surround]}]
+set g2p(n) [dict get $sky130::ruleset gate_to_polycont] ;# gate edge to poly contact centre
+set g2p(p) 0.32                                         ;# as sky130::sky130_fd_pr__pfet_01v8_draw sets it
+
+# --------------------------------------------------------------------------
+# Drawing helpers (um)
+# --------------------------------------------------------------------------
+proc u {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc hw {layer y x1 x2 {w 0.3}} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
+proc vw {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+proc pad {layer x y w {h ""}} { if {$h eq ""} { set h $w } ; vw $layer $x [expr {$y - $h/2}] [expr {$y + $h/2}] $w }
+# Cuts are painted last, so that no later metal lands on them. The pads
+# stay inside 0.3 um wires: m1 runs up and down, m2 across, m3 up and down.
+set cuts {}
+proc via1 {x y} { pad m1 $x $y 0.26 0.32 ; pad m2 $x $y 0.32 0.26 ; lappend ::cuts [list via1 $x $y 0.26] }
+proc via2 {x y} { pad m2 $x $y 0.37 0.28 ; pad m3 $x $y 0.33 0.37 ; lappend ::cuts [list via2 $x $y 0.28] }
+proc via3 {x y} { pad m3 $x $y 0.38 ; pad m4 $x $y 0.38 ; lappend ::cuts [list via3 $x $y 0.32] }
+proc via12 {x y} { via1 $x $y ; via2 $x $y }
+proc lmin {l} { return [tcl::mathfunc::min {*}$l] }
+proc lmax {l} { return [tcl::mathfunc::max {*}$l] }
+
+# --------------------------------------------------------------------------
+# Device cells from the kit's generators (guard rings are drawn per row)
+# --------------------------------------------------------------------------
+load ota
+proc gen {key dev args} {
+    set p [sky130::${dev}_defaults]
+    foreach {k v} $args { dict set p $k $v }
+    set ::cell($key) [magic::gencell_makecell sky130::$dev {*}$p]
+    load scratch                           ;# its extent, from a placement
+    getcell $::cell($key) child 0 0 parent 0 0
+    set ::bbox($key) [lmap v [box values] {expr {$v * 0.005}}]
+    load ota
+    lassign $::bbox($key) x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} { error "the generator drew nothing for $dev $args" }
+    set ::hx($key) [expr {($x2 - $x1) / 2.0}] ; set ::hy($key) [expr {($y2 - $y1) / 2.0}]
+}
+proc mos {key kind dev w l nf} {
+    gen $key $dev w $w l $l nf $nf guard 0
+    set ::dev($key) [dict create kind $kind w $w l $l nf $nf]
+}
+mos top  p sky130_fd_pr__pfet_01v8     $top_w  $top_l  1
+mos pcas p sky130_fd_pr__pfet_01v8     [expr {$pc_w / double($pc_nf)}] $pc_l $pc_nf
+mos ncas n sky130_fd_pr__nfet_01v8     $nc_w   $nc_l   1
+mos bot  n sky130_fd_pr__nfet_01v8     $bot_w  $bot_l  1
+mos pin  n sky130_fd_pr__nfet_01v8_lvt [expr {$in_w / double($in_nf)}] $in_l 1
+mos tail n sky130_fd_pr__nfet_01v8     $tail_w $tail_l 1
+mos swn  n sky130_fd_pr__nfet_01v8_lvt $swn_w  $swn_l  1
+mos swp  p sky130_fd_pr__pfet_01v8_lvt $swp_w  $swp_l  1
+gen res sky130_fd_pr__res_high_po_0p35 l $rd_l guard 0
+gen cc  sky130_fd_pr__cap_mim_m3_1 w $cc_s l $cc_s
+gen cs  sky130_fd_pr__cap_mim_m3_1 w $cs_s l $cs_s
+cellname delete scratch
+
+# A transistor cell's terminals about its centre: S/D stripe k (0..nf,
+# m1 0.23 wide), finger k's gate contacts (m1 0.23 high at +-gy, as wide as
+# the gate less 0.02 a side, 0.29 at least), the diffusion's half width
+proc fp {t}    { dict with ::dev($t) {} ; return [expr {$l + 2 * $::g2d}] }
+proc sx {t k}  { return [expr {($k - [dict get $::dev($t) nf] / 2.0) * [fp $t]}] }
+proc gx {t k}  { return [expr {($k + 0.5 - [dict get $::dev($t) nf] / 2.0) * [fp $t]}] }
+proc gy {t}    { dict with ::dev($t) {} ; return [expr {$w / 2.0 + $::g2p($kind)}] }
+proc phw {t}   { return [expr {max([dict get $::dev($t) l] / 2.0 - 0.02, 0.145)}] }
+proc dhw {t}   { return [expr {[dict get $::dev($t) nf] * [fp $t] / 2.0 + $::ce}] }
+proc pitch {t} { return [expr {2 * [dhw $t] + $::gap}] }
+# A ring's centre line from a row's centre: contact, gate bus (0.3 over 0.3), 0.55
+proc rung {t bus} { return [expr {[gy $t] + ($bus ? 0.715 : 0.115) + 0.55}] }
+proc ringx {t pattern} { return [expr {([string length $pattern] - 1) / 2.0 * [pitch $t] + [dhw $t] + $::ringgap}] }
+
+# --------------------------------------------------------------------------
+# Rows
+# --------------------------------------------------------------------------
+# A row of cells by a pattern string, centred on x = 0; returns {letter x ...}
+proc row {key pattern yc p} {
+    set n [string length $pattern] ; set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {($i - ($n - 1) / 2.0) * $p}]
+        getcell $::cell($key) child 0 0 parent [u $x] [u $yc]
+        lappend out [string index $pattern $i] $x
+    }
+    return $out
+}
+# Common-centroid interleave of n units a side, ABBA ABBA ..., and dummies
+proc abba {n} {
+    set s ""
+    for {set i 0} {$i < 2 * $n} {incr i} { append s [expr {$i % 4 == 0 || $i % 4 == 3 ? "A" : "B"}] }
+    return "[string repeat D $::n_dummy]$s[string repeat D $::n_dummy]"
+}
+proc xs {placed letters} {
+    set out {}
+    foreach {c x} $placed { if {[string first $c $letters] >= 0} { lappend out $x } }
+    return $out
+}
+proc at {t xlist k} { return [lmap x $xlist {expr {$x + [sx $t $k]}}] }
+# m2 tracks evenly inside a row's diffusion: sets t(name) top down
+proc lanes {t yc args} {
+    set n [llength $args] ; set w [dict get $::dev($t) w]
+    set p [expr {$n > 1 ? min(2.0, floor(($w - 0.4) / ($n - 1) * 100) / 100.0) : 0}]
+    if {$n > 1 && $p < 0.5} { error "$t: W = $w um holds no $n tracks" }
+    set k 0
+    foreach name $args { set ::t($name) [expr {$yc + (($n - 1) / 2.0 - $k) * $p}] ; incr k }
+}
+# A track at y with a via1 at each x of vias, long enough to reach x's in also
+proc track {y vias {also {}}} {
+    foreach x $vias { via1 $x $y }
+    set all [concat $vias $also]
+    hw m2 $y [expr {[lmin $all] - 0.2}] [expr {[lmax $all] + 0.2}]
+}
+# A trunk in m3 at x with a via2 at each y
+proc trunk {x args} { vw m3 $x [lmin $args] [lmax $args] 0.4 ; foreach y $args { via2 $x $y } }
+# A gate bus above (side 1) or below (-1) a row, with a stub to each gate
+# contact of the devices at xlist; returns its y
+proc gbus {t xlist yc side} {
+    set gy [gy $t] ; set h [phw $t] ; set gs {}
+    foreach x $xlist {
+        for {set k 0} {$k < [dict get $::dev($t) nf]} {incr k} {
+            set g [expr {$x + [gx $t $k]}] ; lappend gs $g
+            rect m1 [expr {$g - $h}] [expr {$yc + $side * ($gy - 0.115)}] [expr {$g + $h}] [expr {$yc + $side * ($gy + 0.715)}]
+        }
+    }
+    hw m1 [expr {$yc + $side * ($gy + 0.565)}] [expr {[lmin $gs] - $h}] [expr {[lmax $gs] + $h}]
+    return [expr {$yc + $side * ($gy + 0.565)}]
+}
+# Dummies: gate and stripes joined in m1 and strapped to the ring's side
+proc dummies {t placed yc xring} {
+    dict with ::dev($t) {}
+    foreach x [xs $placed D] {
+        set a [expr {$x + [sx $t 0]}] ; set b [expr {$x + [sx $t $nf]}]
+        rect m1 [expr {$a - 0.115}] [expr {$yc + $w / 2.0 - 0.3}] [expr {$b + 0.115}] [expr {$yc + [gy $t] + 0.115}]
+        hw m1 $yc [expr {$x < 0 ? $a : $b}] [expr {$x < 0 ? -$xring : $xring}]
+    }
+}
+# A guard ring on the taps' centre lines, by the kit's procs; m1 (and mcon)
+# on the sides listed, the others li only
+proc ring {kind x1 y1 x2 y2 sides} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    if {$kind eq "p"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    foreach s $sides {
+        switch $s {
+            n { hw m1 $y2 [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] 0.29 ; lappend ::cuts [list mcon-h $y2 [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] }
+            s { hw m1 $y1 [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] 0.29 ; lappend ::cuts [list mcon-h $y1 [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] }
+            e { vw m1 $x2 [expr {$y1 - 0.145}] [expr {$y2 + 0.145}] 0.29 ; lappend ::cuts [list mcon-v $x2 [expr {$y1 + 0.3}] [expr {$y2 - 0.3}]] }
+            w { vw m1 $x1 [expr {$y1 - 0.145}] [expr {$y2 + 0.145}] 0.29 ; lappend ::cuts [list mcon-v $x1 [expr {$y1 + 0.3}] [expr {$y2 - 0.3}]] }
+        }
+    }
+}
+
+load ota
+foreach {key n} [list top $n_top bot $n_bot pin $in_nf] { set pat($key) [abba $n] }
+set d [string repeat D $n_dummy]
+foreach key {pcas ncas res} { set pat($key) ${d}AB$d }
+set pat(tail) $d[string repeat T $n_tail]$d
+set xres [expr {([string length $pat(res)] - 1) / 2.0 * $res_pitch + $hx(res)}]
+# The CMFB halves beside the resistors: switch columns TG4 (x0) to TG3 (x3),
+# their nwell 1.3 from the resistors, then Cs and Cc
+set x0 [expr {$xres + 1.3 + 0.265 + $ringgap + [dhw swp]}]
+set x3 [expr {$x0 + 3 * $sw_pitch}]
+set x_cs [expr {$x3 + 1.1 + $hx(cs)}]
+set x_cc [expr {$x_cs + $hx(cs) + 1.35 + $hx(cc)}]
+# Rings that share rungs share a width: the n rings of P1 and P2 (whose
+# sides carry vdd down past the caps), the p rings of N1 to N5
+set X(P) [expr {max([ringx top $pat(top)], [ringx pcas $pat(pcas)], $x_cc + $hx(cc) + 1.5)}]
+set X(N) [expr {max([ringx ncas $pat(ncas)], [ringx bot $pat(bot)], [ringx pin $pat(pin)], [ringx tail $pat(tail)], $x_cc + $hx(cc) + 1.5)}]
+
+# P1: top units; tracks fa (A drains), vdd (sources and ring), fb (B drains)
+set y(P1) 0
+set rg(P1t) [expr {$y(P1) + [rung top 1]}]
+set rg(P1b) [expr {$y(P1) - [rung top 0]}]
+set P1 [row top $pat(top) $y(P1) [pitch top]]
+lanes top $y(P1) fa1 vdd fb1
+track $t(fa1) [at top [xs $P1 A] 0] [expr {-$x_f}]
+track $t(fb1) [at top [xs $P1 B] 0] $x_f
+track $t(vdd) [concat [at top [xs $P1 AB] 1] [expr {-$X(P)}] $X(P)]
+set b(vbp) [gbus top [xs $P1 AB] $y(P1) 1]
+dummies top $P1 $y(P1) $X(P)
+ring n [expr {-$X(P)}] $rg(P1b) $X(P) $rg(P1t) {n s e w}
+
+# P2: pmos cascodes, stripes D S D (drains even); tracks fa|fb, outn|outp
+set y(P2) [expr {$rg(P1b) - [rung pcas 1]}]
+set rg(P2b) [expr {$y(P2) - [rung pcas 0]}]
+set P2 [row pcas $pat(pcas) $y(P2) [pitch pcas]]
+lanes pcas $y(P2) f2 o2
+set ev {} ; set od {}
+for {set k 0} {$k <= $pc_nf} {incr k} { lappend [expr {$k % 2 ? "od" : "ev"}] $k }
+foreach s {-1 1} side {A B} {
+    track $t(f2) [concat {*}[lmap k $od {at pcas [xs $P2 $side] $k}]] [expr {$s * $x_f}]
+    track $t(o2) [concat {*}[lmap k $ev {at pcas [xs $P2 $side] $k}]] [expr {$s * $x_out}]
+}
+set b(vbpc) [gbus pcas [xs $P2 AB] $y(P2) 1]
+dummies pcas $P2 $y(P2) $X(P)
+ring n [expr {-$X(P)}] $rg(P2b) $X(P) $rg(P1b) {s e w}
+
+# N1: nmos cascodes, drains outside (outn|outp), sources inside (ba|bb)
+set rg(N1t) [expr {$rg(P2b) - 0.265 - 1.3}]      ;# past the nwell by 1.3
+set y(N1) [expr {$rg(N1t) - [rung ncas 1]}]
+set rg(N1b) [expr {$y(N1) - [rung ncas 0]}]
+set N1 [row ncas $pat(ncas) $y(N1) [pitch ncas]]
+lanes ncas $y(N1) o1 b1
+track $t(o1) [at ncas [xs $N1 A] 0] [expr {-$x_out}] ; track $t(o1) [at ncas [xs $N1 B] 1] $x_out
+track $t(b1) [at ncas [xs $N1 A] 1] [expr {-$x_b}]   ; track $t(b1) [at ncas [xs $N1 B] 0] $x_b
+set b(vbnc) [gbus ncas [xs $N1 AB] $y(N1) 1]
+dummies ncas $N1 $y(N1) $X(N)
+ring p [expr {-$X(N)}] $rg(N1b) $X(N) $rg(N1t) {n s e w}
+
+# N2: bottom units, drains left (ba/bb), sources right (da/db); gate bus cmfb
+set y(N2) [expr {$rg(N1b) - [rung bot 1]}]
+set rg(N2b) [expr {$y(N2) - [rung bot 0]}]
+set N2 [row bot $pat(bot) $y(N2) [pitch bot]]
+lanes bot $y(N2) ba da db bb
+track $t(ba) [at bot [xs $N2 A] 0] [expr {-$x_b}] ; track $t(da) [at bot [xs $N2 A] 1] [expr {-$x_d}]
+track $t(db) [at bot [xs $N2 B] 1] $x_d           ; track $t(bb) [at bot [xs $N2 B] 0] $x_b
+set b(cmfb) [gbus bot [xs $N2 AB] $y(N2) 1]
+dummies bot $N2 $y(N2) $X(N)
+ring p [expr {-$X(N)}] $rg(N2b) $X(N) $rg(N1b) {n s e w}
+
+# N3 holds the resistors and, in its sides, the CMFB; its height is the
+# larger of their needs. CMFB levels down from the band's top rung Y0:
+set Y0 $rg(N2b)
+set t(ph2) [expr {$Y0 - 0.55}] ; set t(ph1) [expr {$Y0 - 1.1}]  ;# nfet gates
+set y(swn) [expr {$Y0 - 2.6}]                                   ;# nfets
+set ystrip [expr {$y(swn) - [gy swn] - 0.515}]                  ;# p tap strip, li under the lines
+set ys [expr {$ystrip - 0.55}]                                  ;# straps, riser vias
+set t(vcm) [expr {$ys - 0.55}] ; set t(vbcm) [expr {$ys - 1.1}]
+set y(swp) [expr {$y(swn) - 3.9}]                               ;# pfets
+set rg(swp) [expr {$y(swp) + [gy swp] + 0.515}]                 ;# their n ring's top, li only
+set t(ph1b) [expr {$y(swp) - 1.2}] ; set t(ph2b) [expr {$y(swp) - 1.75}]
+set rg(swb) [expr {$y(swp) - 2.35}]                             ;# its bottom
+set ysense [expr {$ys - 2.05}] ; set ymc [expr {$ys - 1.1}]     ;# sense (m3) and cmfb (m4) to Cc
+set capy(cs) [expr {$ys - 0.6}]                                 ;# caps' bottom edges
+set capy(cc) [expr {min($ys - 3.5, $Y0 - 0.3 - 2 * $hy(cc))}]
+set ytie [expr {min($rg(swb) - 0.3, $capy(cc) - 1.4)}]          ;# vdd to the n ring, 1.2 from Cc
+set band [expr {max(2 * ($hy(res) + $ringgap), $Y0 - $rg(swb) + 0.265 + 1.1, $Y0 - $ytie + 0.6)}]
+set rg(N3b) [expr {$Y0 - $band}]
+set y(N3) [expr {$Y0 - $band / 2.0}]
+
+# N3: resistors, top ends to the da/db trunks, bottom ends and dummies to the rungs
+set N3 [row res $pat(res) $y(N3) $res_pitch]
+set pady [expr {($rd_l / 2.0 + $hy(res)) / 2.0}]   ;# on the end contacts
+foreach {c x} $N3 {
+    vw m1 $x [expr {$y(N3) - $pady}] $rg(N3b)
+    if {$c eq "D"} { vw m1 $x [expr {$y(N3) + $pady}] $Y0 }
+}
+ring p [expr {-$X(N)}] $rg(N3b) $X(N) $Y0 {n s e w}
+
+# N4: input pair, drains left (fa/fb), sources right (tailn); inp above, inn below
+set y(N4) [expr {$rg(N3b) - [rung pin 1]}]
+set rg(N4b) [expr {$y(N4) - [rung pin 1]}]
+set N4 [row pin $pat(pin) $y(N4) [pitch pin]]
+lanes pin $y(N4) fa4 tn4 fb4
+track $t(fa4) [at pin [xs $N4 A] 0] [expr {-$x_f}] ; track $t(fb4) [at pin [xs $N4 B] 0] $x_f
+track $t(tn4) [at pin [xs $N4 AB] 1] $x_tailn
+set b(inp) [gbus pin [xs $N4 A] $y(N4) 1]
+set b(inn) [gbus pin [xs $N4 B] $y(N4) -1]
+dummies pin $N4 $y(N4) $X(N)
+ring p [expr {-$X(N)}] $rg(N4b) $X(N) $rg(N3b) {n s e w}
+
+# N5: tail units, drains left (tailn), sources right (the tail pin)
+set y(N5) [expr {$rg(N4b) - [rung tail 1]}]
+set rg(N5b) [expr {$y(N5) - [rung tail 0]}]
+set N5 [row tail $pat(tail) $y(N5) [pitch tail]]
+lanes tail $y(N5) tn5 tail
+track $t(tn5) [at tail [xs $N5 T] 0] $x_tailn ; track $t(tail) [at tail [xs $N5 T] 1]
+set b(vbn) [gbus tail [xs $N5 T] $y(N5) 1]
+dummies tail $N5 $y(N5) $X(N)
+ring p [expr {-$X(N)}] $rg(N5b) $X(N) $rg(N4b) {n s e w}
+
+# Trunks between the rows' tracks
+trunk [expr {-$x_f}] $t(fa1) $t(f2) $t(fa4)   ; trunk $x_f $t(fb1) $t(f2) $t(fb4)
+trunk [expr {-$x_out}] $t(o2) $t(o1)          ; trunk $x_out $t(o2) $t(o1)
+trunk [expr {-$x_b}] $t(b1) $t(ba)            ; trunk $x_b $t(b1) $t(bb)
+trunk [expr {-$x_d}] $t(da) [expr {$y(N3) + $pady}] ; trunk $x_d $t(db) [expr {$y(N3) + $pady}]
+via1 [expr {-$x_d}] [expr {$y(N3) + $pady}]   ; via1 $x_d [expr {$y(N3) + $pady}]
+trunk $x_tailn $t(tn4) $t(tn5)
+
+# --------------------------------------------------------------------------
+# CMFB: transmission gates, nfet over pfet, joined by m1 lines that cross
+# the taps, beside their caps. The p half (left) mirrors the n half; from
+# the axis out:  TG4 [cmfb|csb]  TG2 [csb|vbcm]  TG1 [vcm|cst]  TG3 [cst|sense]  Cs  Cc
+# --------------------------------------------------------------------------
+set cols {}
+foreach {in out g} {cmfb csb ph2 csb vbcm ph1 vcm cst ph1 cst sense ph2} {
+    lappend cols [expr {$x0 + [llength $cols] / 4 * $sw_pitch}] $in $out $g
+}
+set linein  [expr {max([phw swn], [phw swp]) + 0.15}]   ;# the lines clear the inner gate contacts
+set lineoff [expr {$linein + 0.33}]
+set lx [expr {($lineoff + $linein) / 2.0}]
+foreach s {-1 1} {
+    set sd [expr {$s < 0 ? "p" : "n"}]
+    foreach {ax in out g} $cols {
+        foreach v {in out} { if {[set $v] in {sense cst csb}} { set $v [set $v]$sd } }
+        set x [expr {$s * $ax}]
+        getcell $cell(swn) child 0 0 parent [u $x] [u $y(swn)]
+        getcell $cell(swp) child 0 0 parent [u $x] [u $y(swp)]
+        foreach side {-1 1} {
+            set xl [expr {$x + $side * $lx}]
+            vw m1 $xl $y(swp) $y(swn) 0.33
+            foreach d {swn swp} {   ;# a tab from each stripe out to its line
+                set h [expr {[dict get $dev($d) w] / 2.0}]
+                rect m1 [expr {$x + $side * ([sx $d 1] - 0.115)}] [expr {$y($d) - $h}] [expr {$x + $side * $lineoff}] [expr {$y($d) + $h}]
+            }
+            lappend lines([expr {$side * $s < 0 ? $in : $out}]) $xl
+        }
+        # the inner gate contacts, unused, get m1 enough for its minimum area (m1.6)
+        rect m1 [expr {$x - [phw swn]}] [expr {$y(swn) - [gy swn] + 0.115}] [expr {$x + [phw swn]}] [expr {$y(swn) - [gy swn] - 0.215}]
+        rect m1 [expr {$x - [phw swp]}] [expr {$y(swp) + [gy swp] - 0.115}] [expr {$x + [phw swp]}] [expr {$y(swp) + [gy swp] + 0.215}]
+        # the outer ones: nfet up to ph1/ph2, pfet down to ph1b/ph2b
+        vw m1 $x [expr {$y(swn) + [gy swn] - 0.115}] [expr {$t($g) + 0.16}] [expr {2 * [phw swn]}]
+        via1 $x $t($g)
+        vw m1 $x [expr {$y(swp) - [gy swp] + 0.115}] [expr {$t(${g}b) - 0.16}] [expr {2 * [phw swp]}]
+        via1 $x $t(${g}b)
+    }
+    # a p tap strip under the nfets, tied beyond TG3 to the band's top rung
+    set xo [expr {$s * ($x3 + 1.15)}]
+    box values [u [expr {min($s * ($x0 - 1.2), $s * ($x3 + 1.4))}]] [u [expr {$ystrip - 0.085}]] \
+        [u [expr {max($s * ($x0 - 1.2), $s * ($x3 + 1.4))}]] [u [expr {$ystrip + 0.085}]]
+    sky130::subconn_draw
+    vw m1 $xo $ystrip $Y0 0.3
+    hw m1 $ystrip [expr {$xo - 0.25}] [expr {$xo + 0.25}] 0.29
+    lappend cuts [list mcon-h $ystrip [expr {$xo - 0.15}] [expr {$xo + 0.15}]]
+    # an n ring round the pfets, tied in m3 down the cell's side to the P2 ring
+    set xi [expr {$s * ($x0 - [dhw swp] - $ringgap)}] ; set xr [expr {$s * ($x3 + [dhw swp] + $ringgap)}]
+    ring n [expr {min($xi, $xr)}] $rg(swb) [expr {max($xi, $xr)}] $rg(swp) {s e w}
+    via12 [expr {$s * $X(P)}] [expr {$rg(P2b) + 0.6}]
+    vw m3 [expr {$s * $X(P)}] [expr {$ytie - 0.2}] [expr {$rg(P2b) + 0.6}] 0.4
+    hw m3 $ytie [expr {$s * $X(P)}] $xr 0.4
+    vw m1 $xr $ytie $rg(swb) 0.29
+    via12 $xr $ytie
+}
+foreach g {ph1 ph2 ph1b ph2b} { hw m2 $t($g) [expr {-$x3 - 0.5}] [expr {$x3 + 0.5}] }
+foreach net {cstp cstn csbp csbn} { hw m1 $ys [expr {[lmin $lines($net)] - 0.165}] [expr {[lmax $lines($net)] + 0.165}] }
+foreach net {vcm vbcm} { track $t($net) $lines($net) }
+
+# MIM caps, the p half mirrored so that each bottom plate's m4 strip lies
+# outside. cst meets Cs's plate at ys; sense passes under Cs to Cc's.
+foreach {ok what} [list \
+    [expr {$capy(cs) + 2 * $hy(cs) <= $Y0 - 0.3 + 1e-6}] "Cs in the band" \
+    [expr {$ysense >= $capy(cc) + 0.5 && $ymc <= $capy(cc) + 2 * $hy(cc) - 0.6}] "sense and cmfb on Cc"] {
+    if {!$ok} { error "the CMFB does not fit: $what" }
+}
+foreach s {-1 1} {
+    set sd [expr {$s < 0 ? "p" : "n"}]
+    foreach k {cc cs} {
+        set x [expr {$s * [set x_$k]}]
+        getcell $cell($k) {*}[expr {$s < 0 ? "h" : ""}] child 0 0 parent [u $x] [u [expr {$capy($k) + $hy($k)}]]
+        set top($k) [expr {$x - $s * ($hx($k) - 0.2 - [set ${k}_s] / 2.0)}]   ;# capm centre (bot_surround 0.2)
+        set edge($k) [expr {$x - $s * $hx($k)}]                                ;# inner edge
+    }
+    set xc [expr {$s * [lmax [lmap v $lines(cst$sd) {expr {$s * $v}}]]}]     ;# cst, outer end of the strap
+    via12 $xc $ys
+    hw m3 $ys $xc [expr {$edge(cs) + $s * 0.5}] 0.4
+    set xsn [lindex $lines(sense$sd) 0]                                        ;# sense, TG3's outer line
+    via12 $xsn $ysense
+    hw m3 $ysense $xsn [expr {$edge(cc) + $s * 0.5}] 0.4
+    set xb [expr {([lmin $lines(csb$sd)] + [lmax $lines(csb$sd)]) / 2.0}]     ;# csb by m4 to Cs's top plate
+    via12 $xb $ys ; via3 $xb $ys ; pad m3 $xb $ys 0.5                          ;# m3 minimum area (m3.6)
+    hw m4 $ys $xb $top(cs) 0.38
+    set xm [expr {$s * ($x0 - $lx)}]           ;# cmfb: up to the bottom units' gate bus, m4 to Cc's top plate
+    via12 $xm $ys
+    vw m3 $xm [expr {$ymc - 0.19}] $b(cmfb) 0.4
+    via3 $xm $ymc
+    hw m4 $ymc $xm $top(cc) 0.4
+    via12 $xm $b(cmfb)
+}
+
+# --------------------------------------------------------------------------
+# Cuts, then the ports in the schematic's order, each on metal of this cell
+# --------------------------------------------------------------------------
+foreach c $cuts {
+    lassign $c layer c1 c2 c3
+    switch $layer {
+        mcon-v  { vw mcon $c1 $c2 $c3 0.17 }
+        mcon-h  { hw mcon $c1 $c2 $c3 0.17 }
+        default { pad $layer $c1 $c2 $c3 }
+    }
+}
+set yout [expr {($t(o1) + $t(o2)) / 2.0}]
+foreach {name layer x yy} [list \
+    inp m1 0 $b(inp)   inn m1 0 $b(inn)   outp m3 $x_out $yout   outn m3 [expr {-$x_out}] $yout \
+    sensep m3 [expr {-$x_cs}] $ysense   sensen m3 $x_cs $ysense \
+    cmfb m3 [expr {$lx - $x0}] [expr {($ys + $Y0) / 2.0}]   tail m2 0 $t(tail) \
+    vbp m1 0 $b(vbp)   vbpc m1 0 $b(vbpc)   vbnc m1 0 $b(vbnc)   vbn m1 0 $b(vbn) \
+    vbcm m2 0 $t(vbcm)   vcm m2 0 $t(vcm)   ph1 m2 0 $t(ph1)   ph1b m2 0 $t(ph1b) \
+    ph2 m2 0 $t(ph2)   ph2b m2 0 $t(ph2b) \
+    vdd m1 [expr {-$X(P)}] [expr {$y(P1) + 1.0}]   vss m1 [expr {-$X(N)}] [expr {$y(N5) + 1.0}]] {
+    box values [u [expr {$x - 0.05}]] [u [expr {$yy - 0.05}]] [u [expr {$x + 0.05}]] [u [expr {$yy + 0.05}]]
+    label $name c $layer
+    port make
+}
+
+catch {cellname delete "(UNNAMED)"}   ;# Magic's empty start-up cell, which it cannot save
+select top cell
+lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2
+puts [format "ota: %.3f x %.3f um, %.1f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+writeall force
+gds write ota.gds
+
+} problem]} {
+    puts stderr "ota.tcl failed: $::errorInfo"
+    exit 1
+}
+quit -noprompt
