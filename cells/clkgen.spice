@@ -34,26 +34,32 @@ cwfb2    ph1       vss       3f                                                 
 * ----------------------------------------------------------------------------
 * Phase 1 delay line
 * ----------------------------------------------------------------------------
-* Each timed interval is a gate-oxide load discharged through a long lvt nmos,
-* which spreads less over the corners than a pmos ramp or a chain of gates.
-* The long nmos is kept at 4 um so that its channel charge at turn-off pulls
-* the ramp no more than about 0.35 V below vss.
+* Each timed interval is a gate-oxide load discharged through a poly resistor
+* and sensed by a mid-rail inverter, so it lasts about RC ln 2 at any supply.
+* A long nmos in place of the resistor ran 2.6 times as fast at ff, 1.98 V and
+* -40 C as at ss, 1.62 V and 85 C, wider than the early-phase window allows.
+* The non-overlap resistor is split around its switch. With all of it above
+* the switch, the operating point of the whole filter did not converge at
+* ff, 1.98 V, -40 C with high R and C.
 
 * non-overlap delay
-xdl1an   ramp1a    req1      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
+xdl1ar   ramp1a    tail1a    vss            sky130_fd_pr__res_high_po_0p35 l=50                               $ upper half, about 51 kohm, sets the non-overlap time with the load
+xdl1an   tail1a    req1      mid1a     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, about 3 % of the resistor
+xdl1as   mid1a     vss       vss            sky130_fd_pr__res_high_po_0p35 l=50                               $ lower half, same as xdl1ar
 xdl1ap   ramp1a    req1      vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast reset, only the rising request is delayed
-xdl1ac   vss       ramp1a    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=5    ad=0.58   as=0.58   pd=4.58 ps=4.58 $ gate-oxide load, sets the ramp time with the long nmos
-xdl1ra   early1    ramp1a    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ strong lvt nmos trips near vt, offsets the ramp spread
-xdl1qa   early1    ramp1a    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pmos keeps the trip point low
+xdl1ac   vss       ramp1a    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=5    ad=0.58   as=0.58   pd=4.58 ps=4.58 $ gate-oxide load, about 85 fF, stays inverted above the trip point
+xdl1ra   early1    ramp1a    vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, light load on the ramp
+xdl1qa   early1    ramp1a    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a mid-rail trip point
 
 * early-to-late delay
 xdl1in   early1b   early1    vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 xdl1ip   early1b   early1    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos
-xdl1bn   ramp1b    early1b   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the early-phase lead
+xdl1bn   tail1b    early1b   vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, under 10 % of the resistor
+xdl1br   ramp1b    tail1b    vss            sky130_fd_pr__res_high_po_0p35 l=44                               $ about 45 kohm, sets the early-phase lead with the load
 xdl1bp   ramp1b    early1b   vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast reset, only the falling early tap is delayed
-xdl1bc   vss       ramp1b    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=1.5  ad=0.58   as=0.58   pd=4.58 ps=4.58 $ gate-oxide load, sets the ramp time with the long nmos
-xdl1rb   late1b    ramp1b    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ strong lvt nmos trips near vt, offsets the ramp spread
-xdl1qb   late1b    ramp1b    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pmos keeps the trip point low
+xdl1bc   vss       ramp1b    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=5    ad=0.58   as=0.58   pd=4.58 ps=4.58 $ same load as the non-overlap ramp, so both times track
+xdl1rb   late1b    ramp1b    vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, light load on the ramp
+xdl1qb   late1b    ramp1b    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a mid-rail trip point
 xdl1ln   late1     late1b    vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, two gate loads
 xdl1lp   late1     late1b    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos
 
@@ -89,20 +95,23 @@ xd1bp    ph1b      pre1b     vdd       vdd  sky130_fd_pr__pfet_01v8     w=3.36 l
 * Phase 2 delay line
 * ----------------------------------------------------------------------------
 * non-overlap delay
-xdl2an   ramp2a    req2      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
+xdl2ar   ramp2a    tail2a    vss            sky130_fd_pr__res_high_po_0p35 l=50                               $ upper half, about 51 kohm, sets the non-overlap time with the load
+xdl2an   tail2a    req2      mid2a     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, about 3 % of the resistor
+xdl2as   mid2a     vss       vss            sky130_fd_pr__res_high_po_0p35 l=50                               $ lower half, same as xdl2ar
 xdl2ap   ramp2a    req2      vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast reset, only the rising request is delayed
-xdl2ac   vss       ramp2a    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=5    ad=0.58   as=0.58   pd=4.58 ps=4.58 $ gate-oxide load, sets the ramp time with the long nmos
-xdl2ra   early2    ramp2a    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ strong lvt nmos trips near vt, offsets the ramp spread
-xdl2qa   early2    ramp2a    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pmos keeps the trip point low
+xdl2ac   vss       ramp2a    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=5    ad=0.58   as=0.58   pd=4.58 ps=4.58 $ gate-oxide load, about 85 fF, stays inverted above the trip point
+xdl2ra   early2    ramp2a    vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, light load on the ramp
+xdl2qa   early2    ramp2a    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a mid-rail trip point
 
 * early-to-late delay
 xdl2in   early2b   early2    vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 xdl2ip   early2b   early2    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos
-xdl2bn   ramp2b    early2b   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the early-phase lead
+xdl2bn   tail2b    early2b   vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, under 10 % of the resistor
+xdl2br   ramp2b    tail2b    vss            sky130_fd_pr__res_high_po_0p35 l=44                               $ about 45 kohm, sets the early-phase lead with the load
 xdl2bp   ramp2b    early2b   vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast reset, only the falling early tap is delayed
-xdl2bc   vss       ramp2b    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=1.5  ad=0.58   as=0.58   pd=4.58 ps=4.58 $ gate-oxide load, sets the ramp time with the long nmos
-xdl2rb   late2b    ramp2b    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ strong lvt nmos trips near vt, offsets the ramp spread
-xdl2qb   late2b    ramp2b    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pmos keeps the trip point low
+xdl2bc   vss       ramp2b    vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=5    ad=0.58   as=0.58   pd=4.58 ps=4.58 $ same load as the non-overlap ramp, so both times track
+xdl2rb   late2b    ramp2b    vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, light load on the ramp
+xdl2qb   late2b    ramp2b    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a mid-rail trip point
 xdl2ln   late2     late2b    vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, two gate loads
 xdl2lp   late2     late2b    vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos
 
