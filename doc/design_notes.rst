@@ -99,3 +99,71 @@ feeds the CMFB reference are each one top unit at 2 uA, and the two
 cascode-bias branches add 0.5 uA each. The units keep the mirror ratios
 exact at every corner (note 1). The supply current after trim is 31.9 uA
 at tt against the limit of 40 uA (the same CI run).
+
+8 Noise margin at 85 C
+======================
+
+The first landing read 246.6 uV at ff_hot against the limit of 250 uV,
+and the hold-phase OTA part was 174.9 uV at every corner. A breakdown of
+that part by device group (ngspice .noise, ph1 held, ff_hot) gave
+109.4 uV from the bottom sources, 103.8 uV from the input pair, 83.3 uV
+from the top sources and about 20 uV from each cascode pair. A one-device
+bench at ss and 85 C measured a drain noise gamma of 2.1 to 2.4 for
+nfet_01v8 at every W and L tried (2.30 at W 2 L 4 and 1 uA), against
+1.28 for the nfet_01v8_lvt input pair and 0.87 for the pfet_01v8 top
+units. The bottom sources, with 58 % of the input pair's gm, therefore gave
+more noise than the pair. The target was 240 uV at both 85 C corners.
+
+The attempts, in order:
+
+1. Longer bottom units in the sizing flow (W 2 L 8, or W 1 L 4). The flow
+   gave a hold-phase part 11 % lower in power, about 238 uV in all, and a
+   bottom Vdsat of 0.20 V, past the plan's 0.15 V. Not simulated, not
+   taken.
+2. Fewer bottom and top units than tail units (P = 5, N = 6). The flow's
+   slewing rule refuses it, because the cascode branch on the slewing side
+   would starve. Not taken.
+3. One res_high_po_0p35 resistor (l = 9 um, 9.9 kohm nominal) under the
+   six bottom units of each side, with the CMFB reference in biasgen
+   degenerated to match (two bottom units on three such resistors). On the
+   schematic the noise bench read 224.06 uV at ff_hot without the
+   resistors' own noise and 229.16 uV with it (``signoff sim
+   signoff/bonas.toml noise --corner ff_hot`` on the working tree of
+   2026-12-25). This is the design now. It went through a design review
+   (doc/design_review.rst, section 6).
+
+On the extracted OTA the same command reads 228.6 uV at ff_hot (hold-phase
+part 157.0 uV, flicker 31.4 uV), 219.5 uV at tt and 85 C and 210.9 uV at
+ss_hot, so both 85 C corners are under 240 uV. The kit's poly resistor
+models have no flicker noise, so the resistors add thermal noise only.
+
+9 Low-end headroom after degeneration
+=====================================
+
+The degeneration drops 68 mV at ss_hot with high R. With the NMOS cascode
+gate unchanged, the bottom node stayed at 0.283 V, which left the NMOS
+cascode 26 mV above its Vdsat at an output of 0.41 V and the bottom unit
+63 mV above its own.
+
+Fix: the vbnc diode in biasgen is 0.55 um wide instead of 0.5 um. The
+bottom node sits at 0.263 V at ss_hot, so both devices keep about 45 mV.
+The sizing flow, which places the node at 0.2 V plus the drop, puts it at
+0.268 V.
+
+10 Clock windows at ff, 1.98 V, -40 C
+=====================================
+
+At ff, 1.98 V and -40 C the clock generator gave 4.30 ns of non-overlap
+and 1.52 ns of early lead, against 5 ns and 2 ns, from ``signoff sim
+signoff/bonas.toml clkgen --corner ff_hot --at temp=-40``. Each interval
+was a gate-oxide load discharged by a long lvt nmos, so it followed the
+transistor current, which rises with supply, with cold and at ff. The
+ramps ran 2.6 times as fast there as at ss, 1.62 V and 85 C.
+
+Fix: each long nmos is a minimum switch with a res_high_po_0p35 resistor,
+and each ramp is sensed by a mid-rail inverter, so every interval is close
+to RC ln 2 at any supply and the spread is 1.8 to 1. The non-overlap
+resistor is split around its switch, because with all of it above the
+switch the filter's operating point did not converge at ff with high R
+and C. The four window rows now run at -40 C and 85 C at every corner, and
+doc/crossings.rst holds the supply and passive crossings.

@@ -2,9 +2,13 @@
 # ==========================================================================
 # cputime.tcl            CPU seconds of a sign-off run, bench by bench
 # ==========================================================================
-# Usage: tclsh tools/cputime.tcl ?-limit SECONDS? build/signoff/NAME
-# Every ngspice run prints "cpu_s = N" at its end (benches/cpu.tcl). A run
-# folder without one, or with a garbled one, fails the table.
+# Usage: tclsh tools/cputime.tcl ?-limit SECONDS? TIMEFILE BUILD ...
+# TIMEFILE is GNU time's record of the whole sign-off, every configuration
+# and every fault rerun in one process, and the limit applies to its user
+# plus system seconds. The bench table of each BUILD folder is printed
+# beside it. Every ngspice run prints "cpu_s = N" at its end
+# (benches/cpu.tcl). A run folder without one, or with a garbled one,
+# fails the table.
 
 namespace eval cputime {}
 
@@ -56,6 +60,29 @@ proc cputime::table {build} {
     return $result
 }
 
+# User plus system seconds and wall seconds from a GNU time record written
+# with -f "wall_s = %e\ncpu_user_s = %U\ncpu_system_s = %S"
+proc cputime::whole {path} {
+    if {![file isfile $path]} {
+        Fail "no time record $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach name {wall_s cpu_user_s cpu_system_s} {
+        if {![regexp -line "^$name = (.*)\$" $text - value]} {
+            Fail "no $name in $path"
+        }
+        if {![regexp {^[0-9]+(\.[0-9]*)?$} [string trim $value]]} {
+            Fail "garbled $name \"$value\" in $path"
+        }
+        dict set values $name [string trim $value]
+    }
+    return [list [expr {[dict get $values cpu_user_s] + [dict get $values cpu_system_s]}] \
+        [dict get $values wall_s]]
+}
+
 proc cputime::main {arguments} {
     set limit {}
     if {[lindex $arguments 0] eq "-limit"} {
@@ -65,19 +92,25 @@ proc cputime::main {arguments} {
         }
         set arguments [lrange $arguments 2 end]
     }
-    if {[llength $arguments] != 1} {
-        Fail "usage: tclsh tools/cputime.tcl ?-limit SECONDS? BUILD"
+    if {[llength $arguments] < 2} {
+        Fail "usage: tclsh tools/cputime.tcl ?-limit SECONDS? TIMEFILE BUILD ..."
     }
-    set total 0.0
-    puts [format "%-12s %6s %10s" bench runs cpu_s]
-    dict for {bench entry} [table [lindex $arguments 0]] {
-        lassign $entry runs seconds
-        puts [format "%-12s %6d %10.1f" $bench $runs $seconds]
-        set total [expr {$total + $seconds}]
+    lassign [whole [lindex $arguments 0]] cpu wall
+    foreach build [lrange $arguments 1 end] {
+        set total 0.0
+        puts "[file tail $build]:"
+        puts [format "%-12s %6s %10s" bench runs cpu_s]
+        dict for {bench entry} [table $build] {
+            lassign $entry runs seconds
+            puts [format "%-12s %6d %10.1f" $bench $runs $seconds]
+            set total [expr {$total + $seconds}]
+        }
+        puts [format "%-12s %6s %10.1f  (%.1f CPU-minutes)" total "" $total [expr {$total / 60}]]
     }
-    puts [format "%-12s %6s %10.1f  (%.1f CPU-minutes)" total "" $total [expr {$total / 60}]]
-    if {$limit ne {} && $total > $limit} {
-        Fail [format "%.0f CPU-seconds is over the budget of %.0f" $total $limit]
+    puts [format "whole sign-off: %.0f CPU-seconds (%.1f CPU-minutes) in %.0f s" \
+        $cpu [expr {$cpu / 60}] $wall]
+    if {$limit ne {} && $cpu > $limit} {
+        Fail [format "%.0f CPU-seconds is over the budget of %.0f" $cpu $limit]
     }
 }
 

@@ -50,10 +50,42 @@ test no-spec {a folder without a spec folder fails} -body {
     cputime::table [file join [temporaryDirectory] nothing-here]
 } -returnCodes error -match glob -result {cputime: no spec folder*}
 
-test limit {a total over the limit exits non-zero} {
-    set folder [build {step tt run.log "cpu_s = 100"}]
-    list [catch {exec [info nameofexecutable] $script -limit 99 $folder} message] \
-         [catch {exec [info nameofexecutable] $script -limit 101 $folder}]
+# A GNU time record with the given text
+proc record {text} {
+    set path [file join [temporaryDirectory] time[incr ::serial].txt]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+test whole {user and system seconds add up} {
+    cputime::whole [record "wall_s = 900.5\ncpu_user_s = 5000.25\ncpu_system_s = 100.75"]
+} {5101.0 900.5}
+
+test whole-missing {a record without system seconds fails} -body {
+    cputime::whole [record "wall_s = 900\ncpu_user_s = 5000"]
+} -returnCodes error -match glob -result {cputime: no cpu_system_s in *}
+
+test whole-garbled {a garbled record fails} -body {
+    cputime::whole [record "wall_s = 900\ncpu_user_s = 5e3x\ncpu_system_s = 1"]
+} -returnCodes error -match glob -result {cputime: garbled cpu_user_s*}
+
+test whole-absent {a missing record fails} -body {
+    cputime::whole [file join [temporaryDirectory] no-record.txt]
+} -returnCodes error -match glob -result {cputime: no time record*}
+
+test limit {the whole run's CPU over the limit exits non-zero} {
+    set folder [build {step tt run.log "cpu_s = 10"}]
+    set time [record "wall_s = 50\ncpu_user_s = 90\ncpu_system_s = 10"]
+    list [catch {exec [info nameofexecutable] $script -limit 99 $time $folder} message] \
+         [catch {exec [info nameofexecutable] $script -limit 101 $time $folder}]
 } {1 0}
+
+test limit-benches-ignored {bench seconds below the limit do not rescue a whole run above it} {
+    set folder [build {step tt run.log "cpu_s = 1"}]
+    set time [record "wall_s = 50\ncpu_user_s = 200\ncpu_system_s = 0"]
+    catch {exec [info nameofexecutable] $script -limit 101 $time $folder}
+} 1
 
 cleanupTests
