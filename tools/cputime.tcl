@@ -16,19 +16,29 @@ proc cputime::Fail {message} {
     return -code error -errorcode {CPUTIME INPUT} "cputime: $message"
 }
 
+proc cputime::Read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A plain decimal number of seconds, as NAME in the file at PATH
+proc cputime::Seconds {value name path} {
+    if {![regexp {^[0-9]+(\.[0-9]*)?$} [string trim $value]]} {
+        Fail "garbled $name \"$value\" in $path"
+    }
+    return [string trim $value]
+}
+
 # Seconds of one run folder, summed over the ngspice runs in its logs
 proc cputime::run {folder} {
     set total 0.0
     set found 0
     foreach log [glob -nocomplain -directory $folder *.log] {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
+        set text [Read $log]
         foreach {- value} [regexp -all -inline -line {^cpu_s = (.*)$} $text] {
-            if {![regexp {^[0-9]+(\.[0-9]*)?$} [string trim $value]]} {
-                Fail "garbled cpu_s \"$value\" in $log"
-            }
-            set total [expr {$total + $value}]
+            set total [expr {$total + [Seconds $value cpu_s $log]}]
             incr found
         }
     }
@@ -66,18 +76,13 @@ proc cputime::whole {path} {
     if {![file isfile $path]} {
         Fail "no time record $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [Read $path]
     set values {}
     foreach name {wall_s cpu_user_s cpu_system_s} {
         if {![regexp -line "^$name = (.*)\$" $text - value]} {
             Fail "no $name in $path"
         }
-        if {![regexp {^[0-9]+(\.[0-9]*)?$} [string trim $value]]} {
-            Fail "garbled $name \"$value\" in $path"
-        }
-        dict set values $name [string trim $value]
+        dict set values $name [Seconds $value $name $path]
     }
     return [list [expr {[dict get $values cpu_user_s] + [dict get $values cpu_system_s]}] \
         [dict get $values wall_s]]
