@@ -770,7 +770,9 @@ proc gmid::evaluate {tables spec design} {
     set p0 [cell_point $tables $spec tail [dict get $spec cells tail current] $node 0]
     set p2 [cell_point $tables $spec top [dict get $spec cells top current] $source 0]
     set p3 [cell_point $tables $spec pcascode $cascode [expr {$fold - $vcm}] $source]
-    set drop [expr {$cascode * [dict get $spec degeneration high]}]
+    set r_high [dict get $spec degeneration high]
+    set r_low  [dict get $spec degeneration low]
+    set drop   [expr {$cascode * $r_high}]
     set p4 [cell_point $tables $spec ncascode $cascode [expr {$vcm - $source - $drop}] \
         [expr {$source + $drop}]]
     set p5 [cell_point $tables $spec bottom [dict get $spec cells bottom current] $source 0]
@@ -781,9 +783,6 @@ proc gmid::evaluate {tables spec design} {
     set m3 [device $p3 $cascode]
     set m4 [device $p4 $cascode]
     set m5 [device $p5 $cascode]
-    set r_high [dict get $spec degeneration high]
-    set r_low  [dict get $spec degeneration low]
-
     # Feedback and load at high capacitance
     set unit_high [dict get $spec unit_high]
     set kappa [kappa $m1 $m2 $m3]
