@@ -76,21 +76,24 @@ proc held::check {name log phases} {
 }
 
 # Control lines for the four Tian probe runs: differential and common mode,
-# each with voltage and then current injection, written to MODE_voltage.dat
-# and MODE_current.dat. The probe sources vprp, vprn, iprp and iprn take
-# their AC values from vacp, vacn, iacp and iacn. Prefix is the path of the
-# instance that holds them ("xdut." or "").
-proc held::probe_runs {prefix} {
+# each with voltage and then current injection, written to
+# STEMMODE_voltage.dat and STEMMODE_current.dat. The probe sources vprp,
+# vprn, iprp and iprn take their AC values from vacp, vacn, iacp and iacn.
+# Prefix is the path of the instance that holds them ("xdut." or "").
+proc held::probe_runs {prefix {modes {dm cm}} {stem ""}} {
     set sources [expr {$prefix eq "" ? "" : "v.$prefix"}]
     set lines ""
     foreach {mode sign combine} {dm -1 - cm 1 +} {
+        if {$mode ni $modes} {
+            continue
+        }
         foreach {source other file} {v i voltage i v current} {
             append lines "alterparam ${other}acp = 0\nalterparam ${other}acn = 0\n"
             append lines "alterparam ${source}acp = 1\nalterparam ${source}acn = $sign\nreset\n"
             append lines "ac dec 40 1k 1g\n"
             append lines "let probe_v = (v(${prefix}drvp) $combine v(${prefix}drvn)) / 2\n"
             append lines "let probe_i = (i(${sources}vprp) $combine i(${sources}vprn)) / 2\n"
-            append lines "wrdata ${mode}_$file.dat probe_v probe_i\n"
+            append lines "wrdata $stem${mode}_$file.dat probe_v probe_i\n"
         }
     }
     return $lines

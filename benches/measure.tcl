@@ -778,3 +778,193 @@ proc measure::probe_margin {voltage_path current_path} {
     }
     return [phase_margin $freqs $ratio]
 }
+
+# ----------------------------------------------------------------------------
+#  Spectrum, slew and fits
+# ----------------------------------------------------------------------------
+
+# Total harmonic distortion in dBc of a record taken once a clock that holds
+# exactly periods whole periods of the tone. Harmonics 2 to count are read
+# at their own bins, folded about half the clock rate.
+proc measure::thd {samples periods {count 10}} {
+    variable pi
+    set samples [Numbers $samples samples 8]
+    set periods [Number $periods periods]
+    set count   [Number $count count]
+    set length  [llength $samples]
+    if {$periods != round($periods) || $periods < 1 || 2 * $periods >= $length} {
+        Fail "periods must be a whole number from 1 to below half of $length, got $periods"
+    }
+    if {$count != round($count) || $count < 2} {
+        Fail "count must be a whole number of at least 2, got $count"
+    }
+    set periods [expr {int(round($periods))}]
+    set count   [expr {int(round($count))}]
+
+    set powers {}
+    for {set harmonic 1} {$harmonic <= $count} {incr harmonic} {
+        set bin [expr {($harmonic * $periods) % $length}]
+        if {2 * $bin > $length} {
+            set bin [expr {$length - $bin}]
+        }
+        if {$harmonic > 1 && ($bin == 0 || $bin == $periods)} {
+            Fail "harmonic $harmonic folds onto [expr {$bin ? "the tone" : "DC"}] in $length samples"
+        }
+        set re 0.0
+        set im 0.0
+        set step [expr {2.0 * $pi * $bin / $length}]
+        set index 0
+        foreach value $samples {
+            set re [expr {$re + $value * cos($step * $index)}]
+            set im [expr {$im - $value * sin($step * $index)}]
+            incr index
+        }
+        lappend powers [expr {$re * $re + $im * $im}]
+    }
+
+    set tone [lindex $powers 0]
+    set rest [tcl::mathop::+ {*}[lrange $powers 1 end]]
+    if {$tone == 0} {
+        Fail "the record holds no tone at $periods periods"
+    }
+    if {$rest == 0} {
+        Fail "the record holds no harmonic power at all"
+    }
+    return [expr {10.0 * log10($rest / $tone)}]
+}
+
+# Fastest change of y over any span, in either direction, from the
+# piecewise-linear waveform
+proc measure::slew {x y span} {
+    lassign [Series $x $y] x y
+    set span [Number $span span]
+    if {$span <= 0} {
+        Fail "span must be positive, got $span"
+    }
+    set last [expr {[lindex $x end] - $span}]
+    if {$last < [lindex $x 0]} {
+        Fail "span $span is longer than the data"
+    }
+    set fastest 0.0
+    foreach start $x {
+        if {$start > $last} {
+            break
+        }
+        set change [expr {[Interpolate $x $y [expr {$start + $span}]] - [Interpolate $x $y $start]}]
+        set fastest [expr {max($fastest, abs($change) / $span)}]
+    }
+    return $fastest
+}
+
+# Capacitance from one AC point: the current into a node over jw times the
+# node voltage, each a {re im} pair
+proc measure::capacitance {frequency voltage current} {
+    variable pi
+    set frequency [Number $frequency frequency]
+    if {$frequency <= 0} {
+        Fail "frequency must be positive, got $frequency"
+    }
+    set admittance [Divide [Complex $current current] [Complex $voltage voltage]]
+    lassign $admittance conductance susceptance
+    set capacitance [expr {$susceptance / (2.0 * $pi * $frequency)}]
+    if {$capacitance <= 0} {
+        Fail "the node is not capacitive (admittance $conductance + j $susceptance)"
+    }
+    if {abs($conductance) > 0.01 * abs($susceptance)} {
+        Fail "the node is lossy (admittance $conductance + j $susceptance)"
+    }
+    return $capacitance
+}
+
+# Least-squares polynomial a0 + a1 x + ... + an x^n, with the rms residual.
+# x is scaled to [-1, 1] before the normal equations are solved, to keep
+# them well conditioned.
+proc measure::polyfit {x y degree} {
+    lassign [Series $x $y] x y
+    set degree [Number $degree degree]
+    if {$degree != round($degree) || $degree < 0} {
+        Fail "degree must be a whole number, got $degree"
+    }
+    set degree [expr {int(round($degree))}]
+    set size   [expr {$degree + 1}]
+    if {[llength $x] < 2 * $size} {
+        Fail "a degree $degree fit needs at least [expr {2 * $size}] points, got [llength $x]"
+    }
+    set scale [expr {max(abs([lindex $x 0]), abs([lindex $x end]))}]
+
+    # normal equations, scaled
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach xi $x yi $y {
+        set u [expr {$xi / $scale}]
+        set powers {}
+        set power 1.0
+        for {set k 0} {$k < $size} {incr k} {
+            lappend powers $power
+            set power [expr {$power * $u}]
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            set weight [lindex $powers $row]
+            lset vector $row [expr {[lindex $vector $row] + $weight * $yi}]
+            for {set column 0} {$column < $size} {incr column} {
+                lset matrix $row $column \
+                    [expr {[lindex $matrix $row $column] + $weight * [lindex $powers $column]}]
+            }
+        }
+    }
+
+    # elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-12 * [llength $x]} {
+            Fail "the points cannot fix a degree $degree polynomial"
+        }
+        if {$best != $pivot} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $best]
+            lset matrix $best $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $best]
+            lset vector $best $swap
+        }
+        set diagonal [lindex $matrix $pivot $pivot]
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $pivot] / $diagonal}]
+            for {set column $pivot} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column]
+                                                - $factor * [lindex $matrix $pivot $column]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $pivot]}]
+        }
+    }
+    set scaled [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $scaled $column]}]
+        }
+        lset scaled $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+
+    # back to x, and the residual
+    set coefficients {}
+    set k 0
+    foreach value $scaled {
+        lappend coefficients [expr {$value / $scale ** $k}]
+        incr k
+    }
+    set residual 0.0
+    foreach xi $x yi $y {
+        set fitted 0.0
+        foreach coefficient [lreverse $coefficients] {
+            set fitted [expr {$fitted * $xi + $coefficient}]
+        }
+        set residual [expr {$residual + ($yi - $fitted) ** 2}]
+    }
+    return [list $coefficients [expr {sqrt($residual / [llength $x])}]]
+}

@@ -167,3 +167,14 @@ resistor is split around its switch, because with all of it above the
 switch the filter's operating point did not converge at ff with high R
 and C. The four window rows now run at -40 C and 85 C at every corner, and
 doc/crossings.rst holds the supply and passive crossings.
+
+11 Model parameters taken unread by the compiler
+================================================
+
+The model bench passes its parameters to Icarus as ``-P`` overrides on the
+command line. A value with a stray character (``1.1e-12x`` for C1)
+compiled without an error, and the model ran with a value that no block
+run had measured. The tcltest case of a garbled value found it.
+
+Fix: benches/realmodel.tcl checks every value as a plain decimal number
+before it reaches the compiler, and the bench fails on any other.
