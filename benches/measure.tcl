@@ -822,9 +822,11 @@ proc measure::thd {samples periods {count 10}} {
         lappend powers [expr {$re * $re + $im * $im}]
     }
 
+    # A tone below the rounding of the record's own level is no tone.
     set tone [lindex $powers 0]
     set rest [tcl::mathop::+ {*}[lrange $powers 1 end]]
-    if {$tone == 0} {
+    set level [tcl::mathop::+ {*}[lmap value $samples {expr {$value * $value}}]]
+    if {$tone <= 1e-20 * $length * $level} {
         Fail "the record holds no tone at $periods periods"
     }
     if {$rest == 0} {

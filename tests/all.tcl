@@ -23,6 +23,17 @@ foreach folder $argv {
         set failed 1
         continue
     }
+    # A file that never calls cleanupTests reports no counts, so its
+    # failures would be lost.
+    foreach path [glob -directory $folder *.test] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^cleanupTests\s*$} $text]} {
+            puts stderr "all.tcl: $path does not call cleanupTests"
+            set failed 1
+        }
+    }
     tcltest::configure -testdir [file normalize $folder] -tmpdir $scratch
     if {[tcltest::runAllTests]} {
         set failed 1

@@ -146,3 +146,5 @@ test polyfit-few {too few points for the degree fail} -body {
 test polyfit-garbled {a garbled point fails} -body {
     measure::polyfit {0 1 2 3 4 5} {0 1 x 9 16 25} 1
 } -returnCodes error -match glob -result {*not a number*}
+
+cleanupTests
