@@ -178,3 +178,16 @@ run had measured. The tcltest case of a garbled value found it.
 
 Fix: benches/realmodel.tcl checks every value as a plain decimal number
 before it reaches the compiler, and the bench fails on any other.
+
+12 A failing test that was not counted
+======================================
+
+tests/all.tcl runs each test file in a child process and adds up the
+counts that the file prints when it calls cleanupTests. The first version
+of tests/measure/spectrum.test had no such call, so its one failing case
+(a flat record taken for a tone, from rounding error) was printed but not
+counted, and the run reported no failure.
+
+Fix: all.tcl fails any test file that never calls cleanupTests, and
+measure::thd refuses a tone whose power lies below the rounding of the
+record's own level.
