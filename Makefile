@@ -3,7 +3,7 @@
 # ==========================================================================
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function step settle supply startup loop noise trim
+BENCHES := function step settle supply startup loop noise trim model
 
 .PHONY: all test unit build signoff cputime typical carray luts size clean
 
@@ -79,6 +79,65 @@ crossings: carray layout
 	signoff validate crossings/bonas.toml
 	tclsh tools/crossings.tcl run crossings/runs.txt build/crossings
 	tclsh tools/crossings.tcl table crossings/runs.txt build/crossings doc/crossings.rst
+
+# --------------------------------------------------------------------------
+# Datasheet plots from a sign-off run and the response record
+# --------------------------------------------------------------------------
+.PHONY: plots
+
+RUN      ?= build/signoff/bonas
+RESPONSE ?= doc/records/response.csv
+
+# gnuplot is installed here when missing, as .ci/run installs its packages.
+plots:
+	@command -v gnuplot >/dev/null 2>&1 || { \
+	    export DEBIAN_FRONTEND=noninteractive; \
+	    apt-get install -y --no-install-recommends gnuplot-nox >/dev/null 2>&1 \
+	        || { apt-get update >/dev/null && apt-get install -y --no-install-recommends gnuplot-nox >/dev/null; }; \
+	} || true
+	@command -v gnuplot >/dev/null 2>&1 || { echo "make plots: gnuplot is missing"; exit 1; }
+	tclsh tools/plots.tcl -run $(RUN) -response $(RESPONSE)
+
+# The datasheet's table of electrical characteristics from the same run.
+# RUN_NAME names the run in the table's caption.
+.PHONY: characteristics
+RUN_NAME ?= the sign-off run in $(RUN)
+
+characteristics:
+	tclsh tools/characteristics.tcl $(RUN)/spec/values.csv "$(RUN_NAME)" \
+	    doc/characteristics.rst signoff/bonas.limits.toml signoff/bonas.toml
+
+# --------------------------------------------------------------------------
+# Transistor records outside CI, beside the model
+# --------------------------------------------------------------------------
+.PHONY: response thd
+
+RECORD_CORNER      = tt
+RECORD_FREQUENCIES = 5000,10000,20000,50000,100000,200000,400000
+RECORD_OUT         = build/signoff/records
+RECORD_TIME        = /usr/bin/time -f 'wall_s = %e\ncpu_user_s = %U\ncpu_system_s = %S' -o
+RECORD_MODEL       = signoff sim signoff/bonas.toml model --corner $(RECORD_CORNER) --samples 0 -j 1
+RECORD_RESPONSE    = signoff sim records/bonas.toml response --corner $(RECORD_CORNER) \
+                     --samples 0 --at fin=$(RECORD_FREQUENCIES) -j 2
+RECORD_THD         = signoff sim records/bonas.toml thd --corner $(RECORD_CORNER) --samples 0 -j 1
+
+# Every run has its own --out folder, because signoff empties the folder
+# first and a model run started by hand would otherwise clear this one.
+response: carray layout
+	signoff validate records/bonas.toml
+	@mkdir -p $(RECORD_OUT)
+	$(RECORD_TIME) $(RECORD_OUT)/response.time $(RECORD_RESPONSE) --out $(RECORD_OUT)/response
+	$(RECORD_MODEL) --out $(RECORD_OUT)/response-model
+	tclsh tools/records.tcl response $(RECORD_CORNER) $(RECORD_OUT)/response \
+	    $(RECORD_OUT)/response-model doc/records/response.csv $(RECORD_FREQUENCIES)
+
+thd: carray layout
+	signoff validate records/bonas.toml
+	@mkdir -p $(RECORD_OUT)
+	$(RECORD_TIME) $(RECORD_OUT)/thd.time $(RECORD_THD) --out $(RECORD_OUT)/thd
+	$(RECORD_MODEL) --out $(RECORD_OUT)/thd-model
+	tclsh tools/records.tcl thd $(RECORD_CORNER) $(RECORD_OUT)/thd \
+	    $(RECORD_OUT)/thd-model doc/records/thd.csv "$(RECORD_THD)"
 
 clean:
 	rm -rf build

@@ -20,7 +20,9 @@ set directory $env(SIGNOFF_DIR)
 # give each phase's loop. With the drains grounded through 1 F, a unit AC
 # current into the summing nodes gives their capacitance. A step through
 # 1 pF on each summing node makes the OTA slew. Separate array instances,
-# driven alone, give C1, C2 and C3.
+# driven alone, give C1, C2 and C3. Only differential quantities are taken,
+# so the held operating point is not checked against a clocked run as the
+# loop and noise benches check it.
 set probes {
     {vprp drvp outp dc 0 ac {vacp}}
     {vprn drvn outn dc 0 ac {vacn}}

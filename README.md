@@ -31,6 +31,11 @@ The blocks are one subcircuit each under `cells/`.
 | tgate | `cells/tgate.spice` | low-Vt transmission gate |
 | carray | `cells/carray.spice` | MIM unit arrays of one side, typed out by `cells/carray.tcl` |
 | bonas | `cells/bonas.spice` | top level |
+| model | `model/bonas.sv` | real-number SystemVerilog model of the whole filter, parameters from block runs |
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the IP as
+it stands, with its pins, electrical characteristics, curves, production
+trim and model.
 
 ## 2 Results
 
@@ -120,13 +125,24 @@ make typical    # every bench of the whole filter at tt, printing its figures
 .ci/run         # installs what it needs and runs `make test`
 ```
 
+Longer records and the datasheet's figures are make targets run by hand:
+
+| Target | Does |
+|---|---|
+| `make crossings` | each block's shortest bench at the corner crossings, into `doc/crossings.rst` |
+| `make response` | the transistor filter at 5 to 400 kHz at tt beside the model, into `doc/records/response.csv` |
+| `make thd` | THD of the transistor filter at 10 kHz at tt beside the model's, into `doc/records/thd.csv` |
+| `make plots RUN=FOLDER` | the datasheet's curves from a sign-off run folder, into `doc/plots/` (installs gnuplot-nox) |
+| `make characteristics RUN=FOLDER RUN_NAME=TEXT` | the datasheet's table from the same run, into `doc/characteristics.rst` |
+
 `make test` runs the unit tests, builds the lookup tables, the OTA sizing
 and the OTA layout (`make layout`, into `build/layout/`) from source, runs
 `signoff run` on each configuration in `signoff/` under GNU time, and holds
 the CPU seconds of that whole run to 200 CPU-minutes. The project needs the
-`signoff` command of this workplace, ngspice 45, Magic, tclsh 8.6 with
-tcllib, make and GNU time, and the sky130A PDK under `$PDK_ROOT`; KLayout
-draws the layout picture (`make layout-png`). Only a last line of
+`signoff` command of this workplace, ngspice 45, Icarus Verilog 13, Magic,
+tclsh 8.6 with tcllib, make and GNU time, and the sky130A PDK under
+`$PDK_ROOT`; KLayout draws the layout picture (`make layout-png`) and
+gnuplot the datasheet's curves (`make plots`). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. Until the items in
 `signoff/pending` are closed, `signoff/bonas.toml` ends in `SIGNOFF OPEN`,
 which lists them. `make crossings` runs the corner crossings outside CI and
@@ -139,13 +155,15 @@ rewrites `doc/crossings.rst`.
 | `cells/` | the circuits, one block a file |
 | `layout/` | Magic script of the drawn OTA and the script of its picture |
 | `crossings/` | configuration and run list of the corner crossings (`make crossings`) |
-| `benches/` | ngspice decks and Tcl benches, their fixture and the shared trim procedure |
+| `records/` | configuration of the long transistor records (`make response`, `make thd`) |
+| `model/` | the real-number model |
+| `benches/` | ngspice decks and Tcl benches, their fixture, the shared trim procedure and the model's testbench |
 | `design/` | gm/ID lookup tables (built, not committed) and the OTA sizing flow |
 | `trim/` | the production-trim script |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest unit tests; `tests/cases/` holds inputs that the tests use, `tests/faults/` the planted faults |
-| `tools/` | CPU-time table of a sign-off run, table writer of the crossings |
-| `doc/` | design review, design notes, corner crossings and the layout picture |
+| `tools/` | CPU-time table of a sign-off run, table writers of the crossings, records and datasheet, the plot script |
+| `doc/` | datasheet with its plots and records, design review, design notes, corner crossings and the layout picture |
 
 ## 5 Not applicable
 
