@@ -4,6 +4,8 @@
 # ==========================================================================
 # Usage: tclsh tools/characteristics.tcl VALUES RUN_NAME OUTPUT CONFIG ...
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval characteristics {
     # where each figure comes from, by the bench that makes it
     variable sources {
@@ -17,16 +19,6 @@ proc characteristics::Fail {message} {
     return -code error -errorcode {CHARACTERISTICS INPUT} "characteristics: $message"
 }
 
-proc characteristics::Slurp {path} {
-    if {![file isfile $path]} {
-        Fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # --------------------------------------------------------------------------
 # Rows of the configurations
 # --------------------------------------------------------------------------
@@ -37,7 +29,7 @@ proc characteristics::rows {paths} {
     foreach path $paths {
         set inside 0
         set number 0
-        foreach line [split [Slurp $path] \n] {
+        foreach line [split [files::slurp $path characteristics] \n] {
             incr number
             set line [string trim $line]
             if {$line eq "" || [string index $line 0] eq "#"} {
@@ -86,7 +78,7 @@ proc characteristics::rows {paths} {
 # name to a list of {where value}.
 proc characteristics::values {path} {
     set values [dict create]
-    set lines [split [string trim [Slurp $path]] \n]
+    set lines [split [string trim [files::slurp $path characteristics]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         Fail "$path does not start with the header of values.csv"
     }

@@ -10,17 +10,12 @@
 # (benches/cpu.tcl). A run folder without one, or with a garbled one,
 # fails the table.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval cputime {}
 
 proc cputime::Fail {message} {
     return -code error -errorcode {CPUTIME INPUT} "cputime: $message"
-}
-
-proc cputime::Read {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # A plain decimal number of seconds, as NAME in the file at PATH
@@ -36,7 +31,7 @@ proc cputime::run {folder} {
     set total 0.0
     set found 0
     foreach log [glob -nocomplain -directory $folder *.log] {
-        set text [Read $log]
+        set text [files::slurp $log cputime]
         foreach {- value} [regexp -all -inline -line {^cpu_s = (.*)$} $text] {
             set total [expr {$total + [Seconds $value cpu_s $log]}]
             incr found
@@ -76,7 +71,7 @@ proc cputime::whole {path} {
     if {![file isfile $path]} {
         Fail "no time record $path"
     }
-    set text [Read $path]
+    set text [files::slurp $path cputime]
     set values {}
     foreach name {wall_s cpu_user_s cpu_system_s} {
         if {![regexp -line "^$name = (.*)\$" $text - value]} {

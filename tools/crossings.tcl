@@ -8,6 +8,8 @@
 # run counts as failed unless it ends normally and every non-zero exit is
 # explained by a missed row.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval crossings {
     variable parallel 2
     variable running  0
@@ -22,16 +24,6 @@ proc crossings::Fail {message} {
     return -code error -errorcode {CROSSINGS INPUT} "crossings: $message"
 }
 
-proc crossings::Slurp {path} {
-    if {![file isfile $path]} {
-        Fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # --------------------------------------------------------------------------
 # Plan
 # --------------------------------------------------------------------------
@@ -44,7 +36,7 @@ proc crossings::plan {path} {
     set runs  {}
     set notes {}
     set number 0
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [files::slurp $path crossings] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -246,8 +238,8 @@ proc crossings::parse {text bench} {
 # A missed row is the only accepted cause of a non-zero exit.
 proc crossings::load {run folder} {
     set id     [dict get $run id]
-    set status [string trim [Slurp [file join $folder $id.status]]]
-    if {[catch {set parsed [parse [Slurp [file join $folder $id.log]] [dict get $run bench]]} message]} {
+    set status [string trim [files::slurp [file join $folder $id.status] crossings]]
+    if {[catch {set parsed [parse [files::slurp [file join $folder $id.log] crossings] [dict get $run bench]]} message]} {
         Fail "run $id: [regsub {^crossings: } $message {}]"
     }
     set missed 0
@@ -306,7 +298,7 @@ proc crossings::Literal {text} {
 }
 
 proc crossings::table {plan folder} {
-    set tree [Slurp [file join $folder tree.txt]]
+    set tree [files::slurp [file join $folder tree.txt] crossings]
     if {[catch {dict get $tree commit} commit] || [catch {dict get $tree changed} changed]} {
         Fail "garbled tree.txt in $folder"
     }

@@ -9,6 +9,8 @@
 
 source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval plots {
     variable frequency  1e6          ;# sample clock of the filter
     variable target_ua  12           ;# design tail current, as in tailtrim.tcl
@@ -32,22 +34,6 @@ proc plots::Fail {message} {
     return -code error -errorcode {PLOTS INPUT} "plots: $message"
 }
 
-proc plots::Slurp {path} {
-    if {![file isfile $path]} {
-        Fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc plots::Spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Errors of measure.tcl keep their message under this tool's name
 proc plots::Measure {args} {
     if {[catch {uplevel 1 $args} result]} {
@@ -68,7 +54,7 @@ proc plots::limits {path} {
     set rows    {}
     set table   {}
     set number  0
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [files::slurp $path plots] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -179,7 +165,7 @@ proc plots::places {limits row path} {
 # --------------------------------------------------------------------------
 # values.csv as a dict keyed by {row where}
 proc plots::values {path} {
-    set lines [split [string trimright [Slurp $path] \n] \n]
+    set lines [split [string trimright [files::slurp $path plots] \n] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         Fail "$path does not open with the header row,where,value,unit,netlist"
     }
@@ -201,7 +187,7 @@ proc plots::values {path} {
 proc plots::figures {path} {
     set figures [dict create]
     set number 0
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [files::slurp $path plots] \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
@@ -322,7 +308,7 @@ proc plots::trim {run places values} {
 # Unit counts of the capacitor arrays in a bench's netlist
 proc plots::units {path} {
     set counts {c1 0 c2 0 c3 0}
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [files::slurp $path plots] \n] {
         if {[regexp {^x(c[123])_\d+\s} $line - array]} {
             dict incr counts $array
         }
@@ -339,7 +325,7 @@ proc plots::units {path} {
 proc plots::netlist {paths} {
     set kinds {}
     foreach path $paths {
-        if {[regexp -line {^\* ota, extracted by Magic$} [Slurp $path]]} {
+        if {[regexp -line {^\* ota, extracted by Magic$} [files::slurp $path plots]]} {
             lappend kinds "extracted OTA"
         } else {
             lappend kinds "schematic"
@@ -414,7 +400,7 @@ proc plots::Window {time values window path} {
 # --------------------------------------------------------------------------
 # {comment rows}, each row {frequency transistor_db phase model_db}
 proc plots::response {path} {
-    set lines [split [string trimright [Slurp $path] \n] \n]
+    set lines [split [string trimright [files::slurp $path plots] \n] \n]
     if {[string index [lindex $lines 0] 0] ne "#"} {
         Fail "$path does not open with a comment line"
     }
@@ -495,7 +481,7 @@ proc plots::draw_response {build png title record units} {
     lassign $record comment rows
     set measured [Quote [file join $build response.dat]]
     set reference [Quote [file join $build ideal.dat]]
-    Spit [file join $build response.dat] [Rows $rows]
+    files::spit [file join $build response.dat] [Rows $rows]
 
     set low   [lindex $rows 0 0]
     set high  [lindex $rows end 0]
@@ -504,7 +490,7 @@ proc plots::draw_response {build png title record units} {
         set f [expr {$low * pow($high / $low, $index / 200.0)}]
         lappend ideal [list $f [ideal_db $units $f]]
     }
-    Spit [file join $build ideal.dat] [Rows $ideal]
+    files::spit [file join $build ideal.dat] [Rows $ideal]
 
     set ratio [join [lmap array {c1 c2 c3} {dict get $units $array}] :]
     set plot [list \
@@ -527,9 +513,9 @@ proc plots::draw_step {build png title step trace} {
     set steps   [Quote [file join $build step.dat]]
     set held    [Quote [file join $build held.dat]]
     set phases  [Quote [file join $build settle.dat]]
-    Spit [file join $build step.dat] [Rows [dict get $step trace]]
-    Spit [file join $build held.dat] [Rows [dict get $step held]]
-    Spit [file join $build settle.dat] [Rows $trace]
+    files::spit [file join $build step.dat] [Rows [dict get $step trace]]
+    files::spit [file join $build held.dat] [Rows [dict get $step held]]
+    files::spit [file join $build settle.dat] [Rows $trace]
 
     set settled [dict get $step settled]
     set label   [Quote [format "settled %.4f V" $settled]]
@@ -566,7 +552,7 @@ proc plots::draw_noise {build png title noise limit} {
         lappend lines [linsert [lrange $row 1 end] 0 $index [lindex $row 0]]
         incr index
     }
-    Spit [file join $build noise.dat] [Rows $lines]
+    files::spit [file join $build noise.dat] [Rows $lines]
 
     # One bar a part and one for the total, side by side in each corner
     set columns [concat $parts vn_uv]
@@ -621,7 +607,7 @@ proc plots::draw_trim {build png title trim corners limit} {
         }
         lappend blocks [Rows $lines]
     }
-    Spit [file join $build trim.dat] [join $blocks "\n\n"]
+    files::spit [file join $build trim.dat] [join $blocks "\n\n"]
 
     set colors {#1f5fa8 #404040 #c0392b}
     set plot {}
@@ -757,12 +743,12 @@ proc plots::main {arguments} {
     dict for {name script} $scripts {
         set png [file join $build $name.png]
         file delete $png
-        Spit [file join $build $name.gp] $script
+        files::spit [file join $build $name.gp] $script
         gnuplot [file join $build $name.gp] $png
     }
     dict for {name script} $scripts {
         file copy -force [file join $build $name.png] [file join $output $name.png]
-        Spit [file join $output $name.txt] "[regsub -all {\s+} [dict get $captions $name] { }]\n"
+        files::spit [file join $output $name.txt] "[regsub -all {\s+} [dict get $captions $name] { }]\n"
         puts "plots: wrote [file join $output $name.png]"
     }
 }

@@ -7,22 +7,14 @@
 # RUNS and MODEL are the --out folders of signoff sim. FREQUENCIES is the
 # comma-separated list given to --at fin=, in Hz.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval records {
     variable decimal {[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?}
 }
 
 proc records::Fail {message} {
     return -code error -errorcode {RECORDS INPUT} "records: $message"
-}
-
-proc records::Slurp {path} {
-    if {![file isfile $path]} {
-        Fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # --------------------------------------------------------------------------
@@ -45,7 +37,7 @@ proc records::Matching {path pattern} {
     variable decimal
     set found [dict create]
     set number 0
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [files::slurp $path records] \n] {
         incr number
         set match [regexp -inline "^\\s*($pattern)\\s*=(.*)\$" $line]
         if {![llength $match]} {

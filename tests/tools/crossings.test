@@ -11,7 +11,7 @@ set script [file join $root tools crossings.tcl]
 source $script
 
 proc case {name} {
-    return [crossings::Slurp [file join $::cases $name]]
+    return [files::slurp [file join $::cases $name] test]
 }
 
 # A run folder holding {id log status ...}, as the runner leaves it
@@ -231,7 +231,7 @@ test table-failed-run {a failed run stops the table and keeps the old document} 
     puts -nonewline $channel "old"
     close $channel
     list [catch {crossings::write $plan $folder $document} message] $message \
-        [crossings::Slurp $document] [file exists $document.new]
+        [files::slurp $document test] [file exists $document.new]
 } {1 {crossings: run clkgen.old failed with exit 1} old 0}
 
 # --------------------------------------------------------------------------
@@ -254,8 +254,8 @@ test execute-status {output and exit status of every run, two at a time} -setup 
     set three [dict create crossings {} notes {} runs [list [run tgate a0] [run tgate b1] [run tgate c2]]]
     crossings::execute $three $folder
     lmap id {tgate.a0 tgate.b1 tgate.c2} {
-        list [string trim [crossings::Slurp [file join $folder $id.log]]] \
-             [string trim [crossings::Slurp [file join $folder $id.status]]]
+        list [string trim [files::slurp [file join $folder $id.log] test]] \
+             [string trim [files::slurp [file join $folder $id.status] test]]
     }
 } -cleanup {
     rename crossings::command {}
