@@ -75,6 +75,17 @@ proc held::check {name log phases} {
     }
 }
 
+# The Tian probe elements that probe_runs drives: each OTA drain reaches its
+# output through a zero voltage source, with a current source into the drain
+proc held::probes {} {
+    return {
+        {vprp drvp outp dc 0 ac {vacp}}
+        {vprn drvn outn dc 0 ac {vacn}}
+        {iprp 0 drvp dc 0 ac {iacp}}
+        {iprn 0 drvn dc 0 ac {iacn}}
+    }
+}
+
 # Control lines for the four Tian probe runs: differential and common mode,
 # each with voltage and then current injection, written to
 # STEMMODE_voltage.dat and STEMMODE_current.dat. The probe sources vprp,

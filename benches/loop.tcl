@@ -13,12 +13,7 @@ set directory $env(SIGNOFF_DIR)
 # Probes
 # The OTA drains leave the output net through a Tian probe on each side,
 # which opens the differential and the common-mode loop at once.
-set probes {
-    {vprp drvp outp dc 0 ac {vacp}}
-    {vprn drvn outn dc 0 ac {vacn}}
-    {iprp 0 drvp dc 0 ac {iacp}}
-    {iprn 0 drvn dc 0 ac {iacn}}
-}
+set probes [held::probes]
 set circuit [rewire::bonas $root {outp drvp outn drvn} [concat $probes [held::closure]]]
 
 # ph2 held, then the four probe runs

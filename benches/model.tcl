@@ -23,12 +23,7 @@ set directory $env(SIGNOFF_DIR)
 # driven alone, give C1, C2 and C3. Only differential quantities are taken,
 # so the held operating point is not checked against a clocked run as the
 # loop and noise benches check it.
-set probes {
-    {vprp drvp outp dc 0 ac {vacp}}
-    {vprn drvn outn dc 0 ac {vacn}}
-    {iprp 0 drvp dc 0 ac {iacp}}
-    {iprn 0 drvn dc 0 ac {iacn}}
-}
+set probes [held::probes]
 set stimuli {
     {vxp xdp vcm dc 0}
     {exn xdn vcm xdp vcm -1}
