@@ -96,10 +96,10 @@ plots:
 	        || { apt-get update >/dev/null && apt-get install -y --no-install-recommends gnuplot-nox >/dev/null; }; \
 	} || true
 	@command -v gnuplot >/dev/null 2>&1 || { echo "make plots: gnuplot is missing"; exit 1; }
-	tclsh tools/plots.tcl -run $(RUN) -response $(RESPONSE)
+	tclsh tools/plots.tcl -run $(RUN) -response $(RESPONSE) -name "$(RUN_NAME)"
 
 # The datasheet's table of electrical characteristics from the same run.
-# RUN_NAME names the run in the table's caption.
+# RUN_NAME names the run in the table's caption and the plots' titles.
 .PHONY: characteristics
 RUN_NAME ?= the sign-off run in $(RUN)
 
