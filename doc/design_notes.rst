@@ -191,3 +191,18 @@ counted, and the run reported no failure.
 Fix: all.tcl fails any test file that never calls cleanupTests, and
 measure::thd refuses a tone whose power lies below the rounding of the
 record's own level.
+
+13 Widened switches that were not widened
+=========================================
+
+To find the source of the transistors' THD (datasheet section 7.1), the
+first runs widened one switch at a time with ``m=4`` on its tgate
+instance. Each gave the THD and gain of the record to four digits. The
+tgate's devices are the kit's subcircuits, and in this ngspice the
+multiplier on the outer instance did not reach them: an operating point
+of one tgate at m=1 and one at m=4, with the same 10 mV across each,
+gave the same 7.147 uA. The product's netlists hold no ``m=``, as the tool
+notes ask of the project's own subcircuits.
+
+Fix: a switch is widened by three more instances in parallel with it, and
+those runs are the ones in the datasheet.

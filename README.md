@@ -40,7 +40,7 @@ trim and model.
 ## 2 Results
 
 The figures below come from the CI run of 2026-12-25, which ran `.ci/run`
-with an empty HOME on a clean clone of commit bf6a8c0. That is one whole
+with an empty HOME on a clean clone of commit c07e248. That is one whole
 `signoff run signoff/bonas.toml` over the four corners of the locked limits
 (tt, ss_cold, ss_hot and ff_hot), with 10 mismatch seeds on the DC gain and
 20 on the tail current, followed by `signoff run signoff/ota.toml`. In every
@@ -52,7 +52,10 @@ command prints every status of the models configuration as "met on the
 schematic", and its notes name the blocks that are simulated from SPICE
 (clkgen, biasgen, carray and tgate), so the column below says what each
 figure rests on. The noise figure is an estimate from held-phase .noise
-runs with kT/C folding.
+runs with kT/C folding. The model rows come from the model bench, which
+runs the real-number model of `model/bonas.sv` in Icarus with parameters
+from block runs of the same netlist at the same corner, beside the
+transistor filter at 10 kHz.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -68,8 +71,8 @@ runs with kT/C folding.
 | Gain at 10 kHz, typical | 5.70 to 6.00 dB | 5.850 dB | tt | extracted OTA |
 | Gain at 10 kHz | 5.55 to 6.15 dB | 5.856 dB | ss_cold | extracted OTA |
 | Start-up time | at most 100 us | 32.5 us | ss_cold | extracted OTA |
-| Model against transistors | at most 0.2 dB | not built | | pending |
-| THD on the model (stretch) | at most -60 dBc | not built | | pending |
+| Model against transistors, gain at 10 kHz | at most 0.2 dB | 0.011 dB | ss_cold | model and extracted OTA |
+| THD at 10 kHz, 0.8 Vpp, on the model (stretch) | at most -60 dBc | -82.7 dBc | ss_hot | model |
 
 The noise at the other 85 C corners is 219.5 uV (tt) and 210.9 uV (ss_hot)
 in the same run, under the design target of 240 uV. The kit's poly
@@ -87,6 +90,7 @@ corner.
 | Early phase lead | 2 to 5 ns | 2.60 to 3.98 ns | ff_hot 85 C, ss_cold | schematic |
 | Clock generator current at 1 MHz | at most 2 uA | 1.32 uA | tt | schematic |
 | Switch on-resistance at vcm | at most 10 kohm | 8.32 kohm | ss_cold | schematic |
+| Gain at 10 kHz on the model | 5.55 to 6.15 dB | 5.844 to 5.845 dB | ss_hot, tt | model |
 
 The drawn OTA has a configuration of its own, `signoff/ota.toml`, of kind
 analog. In the same CI run it ended in `SIGNOFF PASS`: zero DRC errors in
@@ -101,20 +105,34 @@ held, after the tail current is trimmed by the production law.
 | Cell area | | 4900 um2 (74.9 um by 65.5 um) | | layout |
 | Wiring capacitance | | 517 fF | | extraction |
 
-Both planted faults were caught in that run: the PMOS gate of the switch
-driven from en (`tests/faults/tgate_pmos_gate.patch`) fails the switch row,
-and an input-pair finger wired to the other side's drain
-(`tests/faults/ota_swapped_finger.patch`) fails LVS.
+The three planted faults were caught in that run. The PMOS gate of the
+switch driven from en (`tests/faults/tgate_pmos_gate.patch`) failed the
+switch row with 13.66 kohm at ss_cold. The damping array built from 9
+units instead of 10 (`tests/faults/carray_damping_count.patch`, rebuilt by
+`make -B carray`) moved the model's gain at 10 kHz to 6.724 to 6.727 dB
+and failed the model's row at all four corners. An input-pair finger wired
+to the other side's drain (`tests/faults/ota_swapped_finger.patch`)
+failed LVS.
+
+The model agrees with the transistors within 0.011 dB of gain at 10 kHz at
+the four corners (0.0047 dB at tt). Its THD at 10 kHz reads -96.0 dBc at
+tt and -82.7 dBc at ss_hot. On transistors, `make thd` recorded -81.4 dBc
+at tt (`doc/records/thd.csv`), 14.6 dB more distortion than the model at
+the same corner; section 7.1 of the datasheet gives the runs that traced
+it to the output step when phase 2 ends, most likely the channel charge of
+the switch from the damping capacitor to the summing node, which the
+model does not hold. `make response` recorded the transistor gain at 5 to
+400 kHz at tt within 0.006 dB of the model (`doc/records/response.csv`).
 
 `make crossings` runs each block's shortest bench at the crossings of
 supply, temperature and passives against transistors. Its table,
-`doc/crossings.rst`, was made on commit bf6a8c0 and meets every row that
-it judges. The clock generator current reads 3.06 uA at ff, 1.98 V, 85 C
+`doc/crossings.rst`, was made on commit bf6a8c0, before the model, and
+meets every row that it judges. The clock generator current reads 3.06 uA at ff, 1.98 V, 85 C
 with high R and C, which the table lists because the row is judged at each
 crossing, while the row itself holds the current at the typical corner.
 
-What is not yet built stands in `signoff/pending`: the real-number model,
-its row and its planted fault.
+`signoff/pending` is empty: every row, cell and fault of the
+specification is built, and none is unmet in that run.
 
 ## 3 Running it
 
@@ -143,10 +161,10 @@ the CPU seconds of that whole run to 200 CPU-minutes. The project needs the
 tclsh 8.6 with tcllib, make and GNU time, and the sky130A PDK under
 `$PDK_ROOT`; KLayout draws the layout picture (`make layout-png`) and
 gnuplot the datasheet's curves (`make plots`). Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. Until the items in
-`signoff/pending` are closed, `signoff/bonas.toml` ends in `SIGNOFF OPEN`,
-which lists them. `make crossings` runs the corner crossings outside CI and
-rewrites `doc/crossings.rst`.
+`SIGNOFF PASS` from `signoff run` is signed off; an item left in
+`signoff/pending` would end the run in `SIGNOFF OPEN`, which lists it.
+`make crossings` runs the corner crossings outside CI and rewrites
+`doc/crossings.rst`.
 
 ## 4 Project layout
 
@@ -175,25 +193,32 @@ and are not applicable.
 
 ## 6 CI time
 
-The same CI run took 1129 s on 8 cores, of which the two sign-off runs,
-timed as one process with GNU time (`build/signoff.time`), took 995 s and
-6593 CPU seconds (109.9 CPU-minutes) against the budget of 200
-CPU-minutes, so on 2 cores it needs about 55 minutes. A `make crossings`
-ran beside it on two cores. The CPU seconds that ngspice spent in each
-bench, summed over its runs (`make cputime`), were:
+The same CI run took 919 s on 8 cores, of which the two sign-off runs,
+timed as one process with GNU time (`build/signoff.time`), took 822 s and
+5318 CPU seconds (88.6 CPU-minutes) against the budget of 200 CPU-minutes,
+so on 2 cores it needs about 45 minutes. Two single-thread transistor THD
+runs of section 7.1 of the datasheet ran beside it on one core each. The
+CPU seconds that ngspice spent in each bench, summed over its runs
+(`make cputime`; the model bench's Icarus runs are not in it), were:
 
 | Configuration | Bench | Runs | CPU seconds |
 |---|---|---|---|
-| bonas | trim | 80 | 3812 |
-| bonas | settle | 4 | 745 |
-| bonas | step | 14 | 569 |
-| bonas | deadstart | 4 | 279 |
-| bonas | function | 4 | 258 |
-| bonas | clkgen | 9 | 253 |
-| bonas | loop | 8 | 239 |
-| bonas | startup | 4 | 219 |
-| bonas | noise | 4 | 122 |
-| bonas | supply | 1 | 29 |
+| bonas | trim | 80 | 2703 |
+| bonas | settle | 4 | 547 |
+| bonas | step | 14 | 376 |
+| bonas | model | 4 | 342 |
+| bonas | function | 4 | 209 |
+| bonas | deadstart | 4 | 172 |
+| bonas | loop | 8 | 172 |
+| bonas | startup | 4 | 162 |
+| bonas | clkgen | 9 | 162 |
+| bonas | noise | 4 | 86 |
+| bonas | supply | 1 | 20 |
 | bonas | tgate | 4 | 1 |
-| ota | otaloop | 4 | 10 |
-| total | | | 6536 |
+| ota | otaloop | 4 | 5 |
+| total | | | 4957 |
+
+The same sign-off took 7936 CPU seconds (132.3 CPU-minutes) in an earlier
+CI run of commit 2b541c6 on this kind of machine, whose trim bench alone
+took 4034 CPU seconds, so the CPU time of one run varies by half between
+machines of one kind.
