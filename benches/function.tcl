@@ -10,10 +10,7 @@ lassign [measure::read_columns [file join $directory function.dat]] time vod
 
 # The converter samples at the end of ph1, 5 ns before the clock falls.
 # One full 10 kHz period is taken after 30 cycles of settling.
-set instants {}
-for {set cycle 30} {$cycle < 130} {incr cycle} {
-    lappend instants [expr {($cycle + 0.5) * 1e-6 - 5e-9}]
-}
+set instants [measure::held_instants 30 129]
 set samples [measure::sample $time $vod $instants]
 
 set amplitude [dict get [measure::tone $instants $samples 10e3] amplitude]

@@ -225,6 +225,27 @@ proc measure::value_at {x y x0} {
     return [Interpolate $x $y $x0]
 }
 
+# Instants at which the converter reads the held output, for the clock
+# cycles first to last: 5 ns before the clock falls at (cycle + 0.5) us,
+# at the end of ph1
+proc measure::held_instants {first last} {
+    foreach name {first last} {
+        set value [Number [set $name] $name]
+        if {$value != round($value) || $value < 0} {
+            Fail "$name must be a whole cycle count, got [set $name]"
+        }
+        set $name [expr {int(round($value))}]
+    }
+    if {$last < $first} {
+        Fail "the cycles run from $first back to $last"
+    }
+    set instants {}
+    for {set cycle $first} {$cycle <= $last} {incr cycle} {
+        lappend instants [expr {($cycle + 0.5) * 1e-6 - 5e-9}]
+    }
+    return $instants
+}
+
 proc measure::sample {x y instants} {
     lassign [Series $x $y] x y
     set instants [Numbers $instants instants]

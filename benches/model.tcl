@@ -167,10 +167,7 @@ foreach frequency {2000 5000 10000 20000 50000 100000 200000 400000} {
 # Transistors
 # --------------------------------------------------------------------------
 lassign [measure::read_columns filter.dat] time vod
-set instants {}
-for {set cycle 30} {$cycle < 130} {incr cycle} {
-    lappend instants [expr {($cycle + 0.5) * 1e-6 - 5e-9}]
-}
+set instants [measure::held_instants 30 129]
 set transistor_gain [realmodel::gain $instants [measure::sample $time $vod $instants] 10e3 0.4]
 
 puts [format "transistor_gain10k_db = %.4f" $transistor_gain]

@@ -36,10 +36,7 @@ if {$count < 100} {
 
 # Held samples
 # The converter samples at the end of ph1, 5 ns before the clock falls.
-set instants {}
-for {set cycle 30} {$cycle < 30 + $count} {incr cycle} {
-    lappend instants [expr {($cycle + 0.5) * 1e-6 - 5e-9}]
-}
+set instants [measure::held_instants 30 [expr {29 + $count}]]
 set fit [measure::tone $instants [measure::sample $time $vod $instants] $frequency]
 
 # Gain and phase against the source

@@ -9,10 +9,7 @@ set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 lassign [measure::read_columns [file join $directory startup.dat]] time vod - vocm
 
 # held output, 5 ns before the clock falls
-set instants {}
-for {set cycle 1} {$cycle < 110} {incr cycle} {
-    lappend instants [expr {($cycle + 0.5) * 1e-6 - 5e-9}]
-}
+set instants [measure::held_instants 1 109]
 set differential [measure::sample $time $vod $instants]
 set common       [measure::sample $time $vocm $instants]
 

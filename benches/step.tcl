@@ -11,11 +11,7 @@ lassign [measure::read_columns [file join $directory step.dat]] time vod
 # Held samples, 5 ns before the clock falls. The step is sampled in the
 # ph1 that ends at 21.5 us, so sample 22 is the first to move.
 proc held {time vod first last} {
-    set instants {}
-    for {set cycle $first} {$cycle <= $last} {incr cycle} {
-        lappend instants [expr {($cycle + 0.5) * 1e-6 - 5e-9}]
-    }
-    return [measure::sample $time $vod $instants]
+    return [measure::sample $time $vod [measure::held_instants $first $last]]
 }
 
 set before [lindex [held $time $vod 20 20] 0]

@@ -356,10 +356,7 @@ proc plots::step {path} {
     }
     lassign $columns time vod
     lassign $held_cycles first last
-    set instants {}
-    for {set cycle $first} {$cycle <= $last} {incr cycle} {
-        lappend instants [expr {($cycle + 0.5) * 1e-6 - 5e-9}]
-    }
+    set instants [Measure measure::held_instants $first $last]
     set held [Measure measure::sample $time $vod $instants]
     return [dict create \
         trace   [Window $time $vod $step_window $path] \

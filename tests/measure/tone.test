@@ -42,6 +42,26 @@ test sample-waveform {a dense sine sampled between points} {
     expr {$worst < 1e-6 ? "ok" : $worst}
 } ok
 
+test held-instants {5 ns before the clock falls, mid-cycle, first to last} {
+    lmap instant [measure::held_instants 30 32] {format %.4f [expr {$instant * 1e6}]}
+} {30.4950 31.4950 32.4950}
+
+test held-instants-one {a single cycle} {
+    format %.4f [expr {[measure::held_instants 0 0] * 1e6}]
+} {0.4950}
+
+test held-instants-reversed {cycles that run backward fail} -body {
+    measure::held_instants 32 30
+} -returnCodes error -match glob -result {*from 32 back to 30*}
+
+test held-instants-garbled {a cycle that is not a whole number fails} -body {
+    measure::held_instants 30 3x
+} -returnCodes error -match glob -result {*last is not a number*}
+
+test held-instants-fraction {a fractional cycle fails} -body {
+    measure::held_instants 30.5 40
+} -returnCodes error -match glob -result {*first must be a whole cycle count*}
+
 # ----------------------------------------------------------------------------
 #  tone
 # ----------------------------------------------------------------------------
