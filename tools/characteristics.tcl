@@ -215,7 +215,5 @@ if {[info exists argv0] && [file tail $argv0] eq "characteristics.tcl"} {
         puts stderr $message
         exit 1
     }
-    set channel [open $output w]
-    puts -nonewline $channel $text
-    close $channel
+    files::spit $output $text
 }
