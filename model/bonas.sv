@@ -99,8 +99,7 @@ module bonas #(
     real vout;          // output
     real vsum;          // summing node
     real held;          // charge on the summing node side of C2 and CP
-    real switched;          // time of the last clock edge
-    real scale;
+    real switched;      // time of the last clock edge
 
     initial begin
         vin  = 0.0;
@@ -114,6 +113,7 @@ module bonas #(
     // Phase 1 ends: the output settles on C2 alone, then C1 samples
     // ----------------------------------------------------------------------
     always @(negedge clk) if ($realtime > switched) begin : phase1
+        real scale;
         real target;
         scale  = bias();
         target = balance(-C2, -(C2 + CP), held);
@@ -131,6 +131,7 @@ module bonas #(
     // up the charge C1 vin. Charge is kept on the summing node throughout,
     // so its voltage follows the output even before it has settled.
     always @(posedge clk) if ($realtime > switched) begin : phase2
+        real scale;
         real charge;
         real total;
         real target;
