@@ -491,6 +491,34 @@ proc measure::phase_settling {t v phases tol min_step} {
                 step $steps settling $times band $bands counted $counted]
 }
 
+# Integration phases as {start end} pairs: from ph2 rising through half the
+# supply to ph2e first leaving the rail (99 % of the supply). The summing-node
+# switches begin to open inside that edge, and their charge would be read as
+# an unsettled output if the phase ended any later.
+proc measure::integration_phases {t ph2 ph2e} {
+    lassign [Series $t $ph2 t ph2] t ph2
+    lassign [Series $t $ph2e t ph2e] t ph2e
+    set supply [worst $ph2 max]
+    if {$supply <= 0} {
+        Fail "ph2 never rises above 0 V"
+    }
+    set starts [crossings $t $ph2 [expr {0.5 * $supply}] rise]
+    set ends   [crossings $t $ph2e [expr {0.99 * $supply}] fall]
+    set phases {}
+    foreach start $starts {
+        foreach end $ends {
+            if {$end > $start} {
+                lappend phases [list $start $end]
+                break
+            }
+        }
+    }
+    if {![llength $phases]} {
+        Fail "no ph2 rise is followed by a fall of ph2e"
+    }
+    return $phases
+}
+
 # ----------------------------------------------------------------------------
 #  Step response fit
 # ----------------------------------------------------------------------------

@@ -10,22 +10,7 @@ lassign [measure::read_columns [file join $directory settle.dat]] \
     time vod - ph2 - ph2e
 
 # Phase edges
-# An integration phase runs from ph2 rising through half the supply to ph2e
-# starting to fall (90 % of the supply), where the summing-node switches
-# begin to open. Their charge injection moves the output by about 0.2 mV
-# within the edge, so a later end would measure the glitch, not the phase.
-set supply [measure::worst $ph2 max]
-set starts [measure::crossings $time $ph2 [expr {0.5 * $supply}] rise]
-set ends   [measure::crossings $time $ph2e [expr {0.9 * $supply}] fall]
-set phases {}
-foreach start $starts {
-    foreach end $ends {
-        if {$end > $start} {
-            lappend phases [list $start $end]
-            break
-        }
-    }
-}
+set phases [measure::integration_phases $time $ph2 $ph2e]
 
 # Settling of the counted phases
 set tolerance 1e-3

@@ -149,6 +149,71 @@ test no-phase-counted {every phase below min_step is an error} -body {
 # ----------------------------------------------------------------------------
 #  Refused input
 # ----------------------------------------------------------------------------
+#  Phase edges from the clock waveforms
+# ----------------------------------------------------------------------------
+
+# ph2 rises at 0.5 us in 1 ns; ph2e leaves the rail at 2.5 us and falls
+# linearly for 100 ns, so it passes 99 % at 2.501 us and 90 % at 2.51 us.
+proc clock_edges {times} {
+    set ph2 {}
+    set ph2e {}
+    foreach time $times {
+        lappend ph2 [expr {$time < 0.5e-6 ? 0.0 : ($time < 0.501e-6 ? 1.8 * ($time - 0.5e-6) / 1e-9 : 1.8)}]
+        lappend ph2e [expr {$time < 2.5e-6 ? 1.8 : ($time < 2.6e-6 ? 1.8 * (1 - ($time - 2.5e-6) / 100e-9) : 0.0)}]
+    }
+    return [list $ph2 $ph2e]
+}
+
+# The output settles with tau from 0.5 us, then the opening switch adds
+# 5 mV (five bands) from 2.504 us, inside the ph2e edge.
+proc glitched {times} {
+    set values [response $times {0.5e-6} [list $::tau] {1.0}]
+    return [lmap time $times value $values {
+        expr {$time >= 2.504e-6 ? $value + 5e-3 : $value}
+    }]
+}
+
+test phases-from-edges {a phase runs from ph2 at half supply to ph2e at 99 %} {
+    lassign [clock_edges $time] ph2 ph2e
+    set phases [measure::integration_phases $time $ph2 $ph2e]
+    lassign [lindex $phases 0] start end
+    list [llength $phases] [near $start 0.5005e-6 1e-12] [near $end 2.501e-6 1e-12]
+} {1 ok ok}
+
+test phases-glitch-in-edge {a glitch inside the closing edge is not read as settling} {
+    lassign [clock_edges $time] ph2 ph2e
+    set phases [measure::integration_phases $time $ph2 $ph2e]
+    set result [measure::phase_settling $time [glitched $time] $phases 1e-3 1e-6]
+    relative [dict get $result worst] [expr {$expected - 0.0005e-6}] 0.01
+} ok
+
+test phases-glitch-at-90 {ended at 90 % of the supply, the same glitch is read} {
+    lassign [clock_edges $time] ph2 ph2e
+    set late [measure::crossings $time $ph2e 1.62 fall]
+    set result [measure::phase_settling $time [glitched $time] [list [list 0.5005e-6 $late]] 1e-3 1e-6]
+    expr {[dict get $result worst] > 1.9e-6}
+} 1
+
+test phases-two-cycles {each ph2 rise pairs with the next ph2e fall} {
+    set ph2 {0 1.8 1.8 0 0 1.8 1.8 0 0}
+    set ph2e {0 1.8 1.8 0 0 1.8 1.8 0 0}
+    set t {0 1 2 3 4 5 6 7 8}
+    measure::integration_phases $t $ph2 $ph2e
+} {{0.5 2.01} {4.5 6.01}}
+
+test phases-no-end {a ph2e that never falls is refused} -body {
+    measure::integration_phases {0 1 2 3} {0 1.8 1.8 1.8} {0 1.8 1.8 1.8}
+} -returnCodes error -result "measure: no ph2 rise is followed by a fall of ph2e"
+
+test phases-no-clock {a ph2 that stays at 0 V is refused} -body {
+    measure::integration_phases {0 1 2 3} {0 0 0 0} {0 1.8 0 0}
+} -returnCodes error -result "measure: ph2 never rises above 0 V"
+
+test phases-garbled {unequal lengths are refused} -body {
+    measure::integration_phases {0 1 2 3} {0 1.8 1.8} {0 1.8 0 0}
+} -returnCodes error -match glob -result "measure: *differ in length*"
+
+# ----------------------------------------------------------------------------
 
 set t {0 1 2 3}
 set v {0 1 1 1}
