@@ -3,39 +3,72 @@
 # ==========================================================================
 # ngspice's junction gmin outweighs any high-value tie, so a held phase gets
 # closed DC loops instead: noiseless 1 Gohm resistors across each C2, from
-# each output to cmfb through the CMFB precharge (vcm - vbcm), and from the
-# C1 bottom plates to vcm. Their poles lie near 100 Hz.
+# each output to cmfb through a common-mode source, and from the C1 bottom
+# plates to vcm. Their poles lie near 100 Hz.
+#
+# With a clocked run beside it, the common-mode source is that run's own
+# out_cm - cmfb at the end of the held phase (the parameter cmclose, set by
+# hold). Clock lines couple into the CMFB nodes, so the clocked circuit sits
+# a few mV off the CMFB's ideal relation, and the held point must follow it.
+# A bench with no clocked run (precharge) keeps that ideal relation,
+# out_cm - cmfb = vcm - vbcm.
 
 namespace eval held {}
 
-proc held::closure {} {
-    return {
+proc held::closure {{source clocked}} {
+    switch -- $source {
+        clocked {
+            set common {
+                {vcmp cmxp cmfb dc {cmclose}}
+                {vcmn cmxn cmfb dc {cmclose}}
+            }
+        }
+        precharge {
+            set common {
+                {ecmp cmxp cmfb vcm vbcm 1}
+                {ecmn cmxn cmfb vcm vbcm 1}
+            }
+        }
+        default {
+            error "held: closure source must be clocked or precharge, got \"$source\""
+        }
+    }
+    return [concat {
         {rdcp sump outp 1g noisy=0}
         {rdcn sumn outn 1g noisy=0}
         {rcmp outp cmxp 1g noisy=0}
         {rcmn outn cmxn 1g noisy=0}
-        {ecmp cmxp cmfb vcm vbcm 1}
-        {ecmn cmxn cmfb vcm vbcm 1}
+    } $common {
         {rx1p x1p vcm 1g noisy=0}
         {rx1n x1n vcm 1g noisy=0}
-    }
+    }]
 }
 
-# Control lines for the clocked reference: the output at the end of ph1 and
-# of ph2, 25 cycles in
+# Deck parameter of the clocked closure, set again before each held phase
+proc held::parameters {} {
+    return ".param cmclose=0\n"
+}
+
+# Control lines for the clocked reference: the output and out_cm - cmfb at
+# the end of ph1 and of ph2, 25 cycles in
 proc held::clocked {} {
     return {
 tran 5n 25u 0 20n
 let output_cm = (v(outp) + v(outn)) / 2
 let output_dm = v(outp) - v(outn)
+let output_cmfb = output_cm - v(xdut.cmfb)
 meas tran clocked_cm1 find output_cm at=24.47u
 meas tran clocked_dm1 find output_dm at=24.47u
+meas tran clocked_off1 find output_cmfb at=24.47u
 meas tran clocked_cm0 find output_cm at=24.97u
 meas tran clocked_dm0 find output_dm at=24.97u
+meas tran clocked_off0 find output_cmfb at=24.97u
 set clocked_cm1 = "$&clocked_cm1"
 set clocked_dm1 = "$&clocked_dm1"
+set clocked_off1 = "$&clocked_off1"
 set clocked_cm0 = "$&clocked_cm0"
 set clocked_dm0 = "$&clocked_dm0"
+set clocked_off0 = "$&clocked_off0"
 }
 }
 
@@ -46,6 +79,7 @@ proc held::hold {level} {
     return [string map [list @LEVEL@ $level @PHASE@ $phase] {
 alterparam clkon = 0
 alterparam clklevel = @LEVEL@
+alterparam cmclose = $clocked_off@LEVEL@
 reset
 op
 let held_cm = (v(outp) + v(outn)) / 2

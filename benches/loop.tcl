@@ -18,6 +18,7 @@ set circuit [rewire::bonas $root {outp drvp outn drvn} [concat $probes [held::cl
 
 # ph2 held, then the four probe runs
 set deck [rewire::deck "loop margins with ph2 held" $circuit $root]
+append deck [held::parameters]
 append deck ".include $root/benches/trim.ctl\n"
 append deck ".control\n[held::clocked][held::hold 0][held::probe_runs xdut.]"
 append deck ".endc\n[rewire::finish $root]"

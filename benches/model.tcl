@@ -22,7 +22,8 @@ set directory $env(SIGNOFF_DIR)
 # 1 pF on each summing node makes the OTA slew. Separate array instances,
 # driven alone, give C1, C2 and C3. Only differential quantities are taken,
 # so the held operating point is not checked against a clocked run as the
-# loop and noise benches check it.
+# loop and noise benches check it, and the common-mode closure keeps the
+# CMFB's precharge relation, since no clocked run gives its own.
 set probes [held::probes]
 set stimuli {
     {vxp xdp vcm dc 0}
@@ -38,7 +39,7 @@ set stimuli {
     {cinp stp sump {cinject}}
     {cinn stn sumn {cinject}}
 }
-set circuit [rewire::bonas $root {outp drvp outn drvn} [concat $probes [held::closure] $stimuli]]
+set circuit [rewire::bonas $root {outp drvp outn drvn} [concat $probes [held::closure precharge] $stimuli]]
 
 set deck [rewire::deck "model parameters from block runs" $circuit $root]
 append deck {

@@ -76,6 +76,7 @@ proc summed {} {
 }
 
 set deck [rewire::deck "held-phase noise" $circuit $root]
+append deck [held::parameters]
 append deck ".include $root/benches/trim.ctl\n"
 append deck ".control\nprint @c.xdut.xcp.xc1_00.c1\[capacitance\]\n[held::clocked]"
 append deck [held::hold 0]

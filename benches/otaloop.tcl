@@ -57,7 +57,9 @@ vprn drvn outn dc 0 ac {vacn}
 iprp 0 drvp dc 0 ac {iacp}
 iprn 0 drvn dc 0 ac {iacn}
 }
-foreach line [held::closure] {
+# The OTA alone has no clocked run, so its common-mode closure keeps the
+# CMFB's precharge relation.
+foreach line [held::closure precharge] {
     append deck "$line\n"
 }
 
