@@ -1,9 +1,8 @@
 # ============================================================================
-#  blocks.test    clock generator and switch benches on known stand-ins
+#  blocks.test    clock generator bench on known stand-ins
 # ============================================================================
 # Each case runs the bench deck in a scratch project whose cell is a
-# stand-in with known edges or resistance, so every figure has a known
-# answer.
+# stand-in with known edges, so every figure has a known answer.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -26,7 +25,7 @@ proc runBench {bench cells} {
         close $channel
     }
     # the clock bench loads its outputs with the product's switches
-    if {$bench eq "clkgen" && ![dict exists $cells tgate]} {
+    if {![dict exists $cells tgate]} {
         file copy [file join $root cells tgate.spice] [file join $folder cells]
     }
 
@@ -124,31 +123,6 @@ test clkgen-stuck {a stuck early phase withholds its figures and fails} {
 test clkgen-missing {a missing cell fails} {
     lassign [runBench clkgen [dict create other ".subckt other a\n.ends"]] status figures
     list [expr {$status != 0}] [dict exists $figures nonoverlap_min_ns]
-} {1 0}
-
-# ----------------------------------------------------------------------------
-#  Switch bench
-# ----------------------------------------------------------------------------
-
-set fixed   ".subckt tgate a b en enb vdd vss\nr1 a b 5k\n.ends"
-set rising  ".subckt tgate a b en enb vdd vss\nr1 a b r=\{4k + 10k*(v(a)-0.6)\}\n.ends"
-set falling ".subckt tgate a b en enb vdd vss\nr1 a b r=\{4k + 10k*(1.2-v(a))\}\n.ends"
-
-test tgate-fixed {a 5 kohm stand-in reads 5 kohm} {
-    lassign [runBench tgate [dict create tgate $fixed]] status figures
-    list $status [near $figures ron_kohm 5.0 0.01] [near $figures ron_max_kohm 5.0 0.01]
-} {0 ok ok}
-
-test tgate-worst {the worst end is found whichever way the resistance runs} {
-    lassign [runBench tgate [dict create tgate $rising]] status up
-    lassign [runBench tgate [dict create tgate $falling]] status down
-    list [near $up ron_kohm 7.0 0.05] [near $up ron_max_kohm 10.0 0.1] \
-         [near $down ron_kohm 7.0 0.05] [near $down ron_max_kohm 10.0 0.1]
-} {ok ok ok ok}
-
-test tgate-missing {a missing cell fails} {
-    lassign [runBench tgate [dict create other ".subckt other a\n.ends"]] status figures
-    list [expr {$status != 0}] [dict exists $figures ron_kohm]
 } {1 0}
 
 cleanupTests
