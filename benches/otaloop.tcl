@@ -6,6 +6,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] held.tcl]
 source [file join [file dirname [info script]] rewire.tcl]
+source [file join [file dirname [info script]] .. trim design.tcl]
 
 set root      [pwd]
 set directory $env(SIGNOFF_DIR)
@@ -67,14 +68,14 @@ foreach line [held::closure precharge] {
 # Control
 # --------------------------------------------------------------------------
 # The DAC gain law is the production trim's, so the code that brings the
-# tail current's step from code 0 to 15 onto its nominal 12 uA x 15/26
-# is the trimmed code.
+# tail current's step from code 0 to 15 onto the design tail's step is the
+# trimmed code.
 append deck ".control\nset num_threads=1\n"
 foreach code {0 15} {
     append deck "alterparam code = $code\nreset\nop\n"
     append deck "let tail_reading = i(vtail)\nset tail$code = \"\$&tail_reading\"\n"
 }
-append deck "set trim_code = `tclsh $root/trim/trim.tcl -target 6.923e-6 \$tail0 \$tail15`\n"
+append deck "set trim_code = `tclsh $root/trim/trim.tcl -target [design::tail_step] \$tail0 \$tail15`\n"
 append deck {alterparam code = $trim_code
 reset
 op
@@ -102,6 +103,15 @@ foreach name {trim_code output_cm tail_ua} {
 }
 if {abs($output_cm) > 0.02} {
     puts stderr [format "otaloop: output common mode %.1f mV from vcm" [expr {$output_cm * 1e3}]]
+    exit 1
+}
+
+# A stale trim target would leave the OTA stronger or weaker than the
+# filter's, and its row would judge another amplifier.
+set tail_error [design::tail_error [expr {$tail_ua * 1e-6}]]
+if {abs($tail_error) > [design::one_step]} {
+    puts stderr [format "otaloop: trimmed tail %.3f uA is %.1f %% from the design's %.3f uA, over one trim step" \
+        $tail_ua [expr {100 * $tail_error}] [expr {$design::tail_current * 1e6}]]
     exit 1
 }
 puts "trim_code = $trim_code"

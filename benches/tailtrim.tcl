@@ -5,10 +5,11 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] rewire.tcl]
+source [file join [file dirname [info script]] .. trim design.tcl]
 
 set root      [pwd]
 set directory $env(SIGNOFF_DIR)
-set target    12e-6            ;# design tail current, six units of 2 uA
+set target    $design::tail_current
 set factors   {0.8 1.0 1.2}
 
 # The tail pin leaves vss through a 0 V source inside the copy of bonas.

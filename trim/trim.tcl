@@ -3,9 +3,10 @@
 #  trim.tcl    bias DAC code from the production supply readings
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] design.tcl]
+
 namespace eval trim {
-    # idd15 - idd0 of the typical design at nominal reference current
-    variable target  17.85e-6
+    variable target  $design::supply_step
 
     variable lowest   0
     variable highest 15
