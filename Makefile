@@ -77,6 +77,7 @@ typical: carray layout
 .PHONY: crossings
 crossings: carray layout
 	signoff validate crossings/bonas.toml
+	signoff validate crossings/ota.toml
 	tclsh tools/crossings.tcl run crossings/runs.txt build/crossings
 	tclsh tools/crossings.tcl table crossings/runs.txt build/crossings doc/crossings.rst
 

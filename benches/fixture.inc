@@ -2,7 +2,7 @@
 * fixture.inc            filter under test with its bench surroundings
 * ==========================================================================
 
-.param code=6 cmfb0=0.6 live=1 vod0=0 icon=1 iref_ua=2 vramp=0 clkon=1 clklevel=0
+.param code=6 cmfb0=0.6 live=1 vod0=0 icon=1 iref_ua=2 vramp=0 clkon=1 clklevel=0 cmfbhigh=0
 
 * --------------------------------------------------------------------------
 * Supplies and references
@@ -46,6 +46,8 @@ xdut vdd 0 inp inn outp outn vcm iref clk t3 t2 t1 t0 bonas
 * Start near the steady state
 * --------------------------------------------------------------------------
 * The CMFB node has no DC path, so it is started at the CMFB reference
-* that the bench reads from an operating point first.
+* that the bench reads from an operating point first. A start from zero
+* (icon = 0) with cmfbhigh = 1 begins with the CMFB node at the supply, so
+* the bottom sources are fully on.
 .ic v(outp)={icon*(vdd/2+vod0/2)} v(outn)={icon*(vdd/2-vod0/2)}
-.ic v(xdut.sump)={icon*vdd/2} v(xdut.sumn)={icon*vdd/2} v(xdut.cmfb)={icon*cmfb0}
+.ic v(xdut.sump)={icon*vdd/2} v(xdut.sumn)={icon*vdd/2} v(xdut.cmfb)={icon*cmfb0+(1-icon)*cmfbhigh*vdd}
