@@ -10,10 +10,11 @@
 source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] .. trim design.tcl]
 
 namespace eval plots {
     variable frequency  1e6          ;# sample clock of the filter
-    variable target_ua  12           ;# design tail current, as in tailtrim.tcl
+    variable target_ua  [expr {$design::tail_current * 1e6}]
     variable factors    {0.8 1.0 1.2}
     variable parts      {vn_ota_ph1_uv vn_ota_ph2_uv vn_flicker_uv vn_ktc_uv}
     variable names      {
@@ -28,6 +29,9 @@ namespace eval plots {
     variable step_window   {18.0 60.0}
     variable settle_window {24.5 29.0}
     variable held_cycles   {20 59}
+
+    # first integration phase after the step, in us, for the slewing plot
+    variable slew_window   {25.45 25.85}
 }
 
 proc plots::Fail {message} {
@@ -73,11 +77,20 @@ proc plots::limits {path} {
         }
     }
 
-    set result [dict create corners {} rows {}]
+    set result [dict create corners {} rows {} conditions {}]
     foreach table $rows {
         switch -- [dict get $table kind] {
             corner {
-                dict lappend result corners [TomlString [dict get $table name] $path]
+                set name [TomlString [dict get $table name] $path]
+                dict lappend result corners $name
+                foreach key {process vdd} {
+                    if {![dict exists $table $key]} {
+                        Fail "corner $name of $path has no $key"
+                    }
+                }
+                dict set result conditions $name [list \
+                    [TomlString [dict get $table process] $path] \
+                    [TomlNumber [dict get $table vdd] $path]]
             }
             spec {
                 dict set result rows [TomlString [dict get $table name] $path] $table
@@ -365,14 +378,17 @@ proc plots::step {path} {
         settled [lindex $held end]]
 }
 
-proc plots::settle {path} {
+proc plots::settle {path {window {}}} {
     variable settle_window
+    if {$window eq {}} {
+        set window $settle_window
+    }
     set columns [Measure measure::read_columns $path]
     if {[llength $columns] != 6} {
         Fail "$path has [llength $columns] columns, not time, vod, ph2 and ph2e"
     }
     lassign $columns time vod
-    return [Window $time $vod $settle_window $path]
+    return [Window $time $vod $window $path]
 }
 
 # Points of a waveform inside a window in us, which must lie in the data
@@ -542,7 +558,19 @@ unset multiplot
 "
 }
 
-proc plots::draw_noise {build png title noise limit} {
+proc plots::draw_slewing {build png title trace} {
+    variable slew_window
+    set data [Quote [file join $build slewing.dat]]
+    files::spit [file join $build slewing.dat] [Rows $trace]
+    return "[Head $png $title]set xlabel 'Time (us)'
+set ylabel 'Differential output (V)'
+set xrange \[[join $slew_window :]\]
+set grid
+plot $data using 1:2 with lines lw 1.5 lc rgb '#1f5fa8' notitle
+"
+}
+
+proc plots::draw_noise {build png title noise limit labels} {
     variable parts
     variable names
     set data  [Quote [file join $build noise.dat]]
@@ -573,7 +601,7 @@ proc plots::draw_noise {build png title noise limit} {
     lappend plot [join [list $limit with lines dt 2 lw 1.5 lc rgb '#c0392b' \
         title [Quote [format "limit %g uV rms" $limit]]]]
 
-    set tics [join [lmap row $lines {format "'%s' %d" [lindex $row 1] [lindex $row 0]}] ", "]
+    set tics [join [lmap row $lines {format {"%s" %d} [dict get $labels [lindex $row 1]] [lindex $row 0]}] ", "]
     return "[Head $png $title]set boxwidth $width
 set xrange \[-0.5:[expr {[llength $lines] - 0.5}]\]
 set yrange \[0:[expr {1.35 * $limit}]\]
@@ -681,6 +709,7 @@ proc plots::main {arguments} {
     set record  [response $response]
     set step    [step [file join $spec step tt step.dat]]
     set trace   [settle [file join $spec settle tt settle.dat]]
+    set slewing [settle [file join $spec settle ss_cold settle.dat] $slew_window]
     set units   [units [file join $spec step tt cells.spice]]
 
     set noise_limit  [limit $table noise max "uV rms" $limits]
@@ -693,6 +722,7 @@ proc plots::main {arguments} {
 
     set step_netlist  [netlist [list [file join $spec step tt cells.spice] \
         [file join $spec settle tt cells.spice]]]
+    set slew_netlist  [netlist [list [file join $spec settle ss_cold cells.spice]]]
     set noise_netlist [netlist [lmap place $noise_places {
         file join $spec noise [lindex $place 2] cells.spice}]]
     set trim_netlist  [netlist [lmap place $trim_places {
@@ -705,6 +735,15 @@ proc plots::main {arguments} {
     }
     set samples [expr {[llength $trim_places] / [llength $trim_corners]}]
     set temp    [lindex [split [lindex $noise_places 0 1] =] end]
+
+    # Each noise run is named by the process and supply it ran at, since
+    # every one of them runs at the row's temperature
+    set labels {}
+    foreach place $noise_places {
+        set corner [lindex $place 0]
+        lassign [dict get $table conditions $corner] process vdd
+        dict set labels $corner [format {%s, %.2f V\n(%s)} $process $vdd $corner]
+    }
 
     # Scripts and captions
     file mkdir $build $output
@@ -731,10 +770,18 @@ proc plots::main {arguments} {
 
     dict set scripts noise [draw_noise $build [file join $build noise.png] \
         "Output noise at $temp C, 0 to 500 kHz (estimate), $noise_netlist\n$source" \
-        $noise $noise_limit]
-    dict set captions noise "Output noise estimate at $temp C in each corner\
-        [Described $noise_netlist], from the lines vn_*_uv of\
-        spec/noise/CORNER_temp_$temp/command.log $of. The parts add in power to the total."
+        $noise $noise_limit $labels]
+    dict set captions noise "Output noise estimate at $temp C in each corner's process\
+        and supply, with its R and C, [Described $noise_netlist], from the lines vn_*_uv of\
+        spec/noise/CORNER_temp_$temp/command.log $of. The corners ss_cold and ss_hot\
+        run at the same conditions there. The parts add in power to the total."
+
+    dict set scripts slewing [draw_slewing $build [file join $build slewing.png] \
+        "First integration phase after the step at ss_cold, $slew_netlist\n$source" $slewing]
+    dict set captions slewing "Differential output at ss_cold [Described $slew_netlist]\
+        in the first integration phase after the full-scale step, from\
+        spec/settle/ss_cold/settle.dat $of. The output slews until the input\
+        pair leaves its starved state, then settles linearly."
 
     dict set scripts trim [draw_trim $build [file join $build trim.png] \
         "Trimmed tail current error, $samples mismatch samples a corner, $trim_netlist\n$source" \

@@ -140,7 +140,9 @@ test noise-extra-folder {a folder that is no place of the row fails} -body {
 # --------------------------------------------------------------------------
 # Trim errors
 # --------------------------------------------------------------------------
-# The worst error lies high in one sample and low in the next.
+# The worst error lies high in one sample and low in the next. The case
+# logs were written for a design tail of 12 uA.
+set plots::target_ua 12
 test trim-errors {signed errors against 12 uA for every reference} {
     set rows [plots::trim [case run] [plots::places $limits tail_trim limits] $values]
     join [lmap row $rows {list {*}[lrange $row 0 2] [format %.3f [lindex $row 3]]}] \n
@@ -201,6 +203,25 @@ test settle-window {the settle window of the differential output} {
     set trace [plots::settle [case settle.dat]]
     list [llength $trace] [rounded [lindex $trace 0]]
 } {5 {25.000 -0.250}}
+
+test settle-own-window {a window of its own, as the slewing plot takes} {
+    set trace [plots::settle [case settle.dat] {25.0 26.0}]
+    list [llength $trace] [rounded [lindex $trace 0]] [rounded [lindex $trace end]]
+} {2 {25.000 -0.250} {26.000 -0.260}}
+
+test settle-window-outside {a window past the data fails} -body {
+    plots::settle [case settle.dat] {25.0 40.0}
+} -returnCodes error -match glob -result {plots: */settle.dat does not cover 25.0 to 40.0 us}
+
+test limits-conditions {each corner's process and supply} {
+    dict get $limits conditions
+} {tt {tt 1.8} ss_cold {ss 1.62}}
+
+test limits-no-supply {a corner without its supply fails} -body {
+    set path [file join [temporaryDirectory] nosupply.toml]
+    write $path "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n"
+    plots::limits $path
+} -returnCodes error -match glob -result {plots: corner tt of */nosupply.toml has no vdd}
 
 test units-counts {unit counts of the arrays} {
     plots::units [case carray.spice]

@@ -7,11 +7,13 @@ kind = "models"
 [[corner]]
 name    = "tt"
 process = "tt"
+vdd     = 1.80
 temp    = 27
 
 [[corner]]
 name    = "ss_cold"
 process = "ss"
+vdd     = 1.62
 temp    = -40
 
 [[spec]]
