@@ -2,41 +2,46 @@
 # ota.tcl                draws the cell ota of cells/ota.spice in Magic
 # ==========================================================================
 # Coordinates are in um with x = 0 on the axis of symmetry. Side A (xm1a,
-# xm4a*, xm5a, xm3a, xm2a*, xrda, the p half of the CMFB) lies left, side B
-# right, and the unit rows interleave.
+# xm4a*, xm5a, xm3a, xm2a*, xrda*, and the n half of the CMFB, which senses
+# outn) lies left, side B right, and the unit rows interleave in ABBA quads.
 #
-#   nwell  P1  top units         D ABBA ABBA ABBA D
+#   nwell  P1  top units         rows of D ABBABAAB D, A and B swapped row to row
 #          P2  pmos cascodes     D A B D
 #   psub   N1  nmos cascodes     D A B D
-#          N2  bottom units      D ABBA ABBA ABBA D
-#          N3  resistors D A B D, the CMFB halves in its sides
-#          N4  input pair        D ABBA ABBA ABBA D   (a finger an instance)
-#          N5  tail units        D TTTTTT D
+#          N2  bottom units      D ABBABAAB D
+#          N3  resistors D ABBAAB D, the CMFB halves in its sides
+#          N4  input pair        D ABBAABBABAAB D   (a finger an instance)
+#          N5  tail units        rows of D TTTTTT D
 # Wiring: m1 in the devices and gate buses, m2 tracks along the rows, m3
-# trunks between them, m4 to the MIM top plates.
+# trunks between them, m4 to the MIM top plates. Every port ends on the
+# cell's outline: inp, outn and sensen on the left edge, inn, outp and
+# sensep mirrored on the right.
 
 # --------------------------------------------------------------------------
 # Counts and sizes (um); a change here redraws the cell
 # --------------------------------------------------------------------------
-set n_top  6 ;  set top_w 10  ; set top_l 4      ;# xm4a*/xm4b*, units a side
-set n_bot  6 ;  set bot_w 2   ; set bot_l 4      ;# xm2a*/xm2b*, units a side
-set n_tail 6 ;  set tail_w 6  ; set tail_l 8     ;# xmt*
-set in_w 36  ;  set in_l 0.5  ; set in_nf 6      ;# xm1a/xm1b
-set pc_w 10  ;  set pc_l 0.5  ; set pc_nf 2      ;# xm5a/xm5b
-set nc_w 4   ;  set nc_l 0.5                     ;# xm3a/xm3b
-set rd_l 9                                       ;# xrda/xrdb, res_high_po_0p35
-set cc_s 6.9 ;  set cs_s 3.4                     ;# MIM squares, Cc and Cs
-set swn_w 0.42 ; set swn_l 0.15                  ;# CMFB nfet_01v8_lvt switches
-set swp_w 0.42 ; set swp_l 0.35                  ;# CMFB pfet_01v8_lvt switches
-set n_dummy 1                                    ;# dummies at each row end
+set n_top  16  ; set top_w  2.5 ; set top_l  4 ; set top_rows  4 ;# xm4a*/xm4b*, units a side
+set n_bot  4   ; set bot_w  1   ; set bot_l  4                    ;# xm2a*/xm2b*, units a side
+set n_tail 24  ; set tail_w 1.5 ; set tail_l 8 ; set tail_rows 4 ;# xmt*
+set in_w   36  ; set in_l   0.5 ; set in_nf  6                    ;# xm1a/xm1b
+set pc_w   10  ; set pc_l   0.5 ; set pc_nf  2                    ;# xm5a/xm5b
+set nc_w   4   ; set nc_l   0.5                                   ;# xm3a/xm3b
+set n_res  3   ; set rd_l   9                                     ;# xrda*/xrdb*, res_high_po_0p35 in series, a side
+set cc_s   6.9 ; set cs_s   3.4                                   ;# MIM squares, Cc and Cs
+set swn_w 0.42 ; set swn_l 0.15                                   ;# CMFB nfet_01v8_lvt switches
+set swp_w 0.42 ; set swp_l 0.35                                   ;# CMFB pfet_01v8_lvt switches
+set n_dummy 1                                                     ;# dummies at each row end
 
 # Spacing
 set gap       0.6  ;# diffusion to diffusion along a row
 set ringgap   0.8  ;# outer diffusion to a guard ring's centre line
 set res_pitch 3.0  ;# resistor to resistor
 set sw_pitch  2.5  ;# CMFB switch column to column
-# m3 trunk columns, |x|: tailn on the axis, then da/db, ba/bb, outn/outp, fa/fb
-set x_tailn 0 ; set x_d [expr {$res_pitch / 2.0}] ; set x_b 2.5 ; set x_out 3.5 ; set x_f 5.0
+set lane      0.55 ;# CMFB m2 track to track
+# m3 trunk columns, |x|: vbp and tailn on the axis, tail (left) and vbn
+# (right) beside it, then ba/bb, outn/outp, fa/fb; da/db land on the first
+# resistors
+set x_tailn 0 ; set x_tail 1.0 ; set x_b 2.5 ; set x_out 3.5 ; set x_f 5.0
 
 # Start clean: Magic would load an old ota.mag and draw over it.
 file mkdir build/layout
@@ -87,15 +92,23 @@ proc gen {key dev args} {
     lassign $::bbox($key) x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} { error "the generator drew nothing for $dev $args" }
     set ::hx($key) [expr {($x2 - $x1) / 2.0}] ; set ::hy($key) [expr {($y2 - $y1) / 2.0}]
+    set ::cy($key) 0
 }
-proc mos {key kind dev w l nf} {
-    gen $key $dev w $w l $l nf $nf guard 0
+proc mos {key kind dev w l nf args} {
+    gen $key $dev w $w l $l nf $nf guard 0 {*}$args
     set ::dev($key) [dict create kind $kind w $w l $l nf $nf]
+    load $::cell($key)                     ;# the diffusion's centre, off 0 with one row of gate contacts
+    select top cell
+    select area ${kind}diff
+    lassign [select bbox] - y1 - y2
+    set ::cy($key) [expr {($y1 + $y2) * 0.0025}]
+    select clear
+    load ota
 }
 mos top  p sky130_fd_pr__pfet_01v8     $top_w  $top_l  1
 mos pcas p sky130_fd_pr__pfet_01v8     [expr {$pc_w / double($pc_nf)}] $pc_l $pc_nf
 mos ncas n sky130_fd_pr__nfet_01v8     $nc_w   $nc_l   1
-mos bot  n sky130_fd_pr__nfet_01v8     $bot_w  $bot_l  1
+mos bot  n sky130_fd_pr__nfet_01v8     $bot_w  $bot_l  1 botc 0  ;# no lower gate contacts, see N2
 mos pin  n sky130_fd_pr__nfet_01v8_lvt [expr {$in_w / double($in_nf)}] $in_l 1
 mos tail n sky130_fd_pr__nfet_01v8     $tail_w $tail_l 1
 mos swn  n sky130_fd_pr__nfet_01v8_lvt $swn_w  $swn_l  1
@@ -127,16 +140,27 @@ proc row {key pattern yc p} {
     set n [string length $pattern] ; set out {}
     for {set i 0} {$i < $n} {incr i} {
         set x [expr {($i - ($n - 1) / 2.0) * $p}]
-        getcell $::cell($key) child 0 0 parent [u $x] [u $yc]
+        getcell $::cell($key) child 0 0 parent [u $x] [u [expr {$yc - $::cy($key)}]]
         lappend out [string index $pattern $i] $x
     }
     return $out
 }
-# Common-centroid interleave of n units a side, ABBA ABBA ..., and dummies
+# Common-centroid interleave of n units a side in ABBA quads. With an even
+# n the later half of the quads is BAAB, so that each side owns one end.
 proc abba {n} {
     set s ""
-    for {set i 0} {$i < 2 * $n} {incr i} { append s [expr {$i % 4 == 0 || $i % 4 == 3 ? "A" : "B"}] }
-    return "[string repeat D $::n_dummy]$s[string repeat D $::n_dummy]"
+    for {set i 0} {$i < 2 * $n} {incr i} {
+        set a [expr {$i % 4 == 0 || $i % 4 == 3}]
+        if {$n % 2 == 0 && $i / 4 >= ($n / 2 + 1) / 2} { set a [expr {!$a}] }
+        append s [expr {$a ? "A" : "B"}]
+    }
+    return $s
+}
+# Dummies at both ends of a pattern, one more where a side owns both active
+# ends, so that both sides see the same neighbours
+proc ends {s} {
+    set d [string repeat D [expr {$::n_dummy + ([string index $s 0] eq [string index $s end])}]]
+    return $d$s$d
 }
 proc xs {placed letters} {
     set out {}
@@ -197,35 +221,59 @@ proc ring {kind x1 y1 x2 y2 sides} {
     }
 }
 
+# A port: a wire on layer from (x, y) straight out to the cell's edge on
+# side n, s, e or w, drawn once the outline is known
+set edges {}
+proc edge {name layer side x y} { dict set ::edges $name [list $layer $side $x $y] }
+# A gate bus out to both side edges in m2 from its end gates at +-x, so that
+# both sides see it alike; the port on one side
+proc sides {name y x side} {
+    foreach s {-1 1} { via1 [expr {$s * $x}] $y ; hw m2 $y [expr {$s * $x}] [expr {$s * $::X}] }
+    edge $name m2 $side [expr {$side eq "w" ? -$::X : $::X}] $y
+}
+
 load ota
-foreach {key n} [list top $n_top bot $n_bot pin $in_nf] { set pat($key) [abba $n] }
+foreach {key n} [list bot $n_bot pin $in_nf res $n_res] { set pat($key) [ends [abba $n]] }
 set d [string repeat D $n_dummy]
-foreach key {pcas ncas res} { set pat($key) ${d}AB$d }
-set pat(tail) $d[string repeat T $n_tail]$d
+foreach key {pcas ncas} { set pat($key) ${d}AB$d }
+if {$n_top % $top_rows || $n_tail % $tail_rows} { error "the top or tail units do not split into whole rows" }
+set pat(top)  [ends [abba [expr {$n_top / $top_rows}]]]
+set pat(tail) $d[string repeat T [expr {$n_tail / $tail_rows}]]$d
 set xres [expr {([string length $pat(res)] - 1) / 2.0 * $res_pitch + $hx(res)}]
-# The CMFB halves beside the resistors: switch columns TG4 (x0) to TG3 (x3),
-# their nwell 1.3 from the resistors, then Cs and Cc
+set x_d  [expr {(([string length $pat(res)] - 1) / 2.0 - [string first A $pat(res)]) * $res_pitch}]
+# The CMFB halves beside the resistors: switch columns TG4 (x0) to TG3 (x3)
+# in an n ring 1.3 from the resistors, Cs under them, Cc beyond the ring
 set x0 [expr {$xres + 1.3 + 0.265 + $ringgap + [dhw swp]}]
 set x3 [expr {$x0 + 3 * $sw_pitch}]
-set x_cs [expr {$x3 + 1.1 + $hx(cs)}]
-set x_cc [expr {$x_cs + $hx(cs) + 1.35 + $hx(cc)}]
-# Rings that share rungs share a width: the n rings of P1 and P2 (whose
-# sides carry vdd down past the caps), the p rings of N1 to N5
-set X(P) [expr {max([ringx top $pat(top)], [ringx pcas $pat(pcas)], $x_cc + $hx(cc) + 1.5)}]
-set X(N) [expr {max([ringx ncas $pat(ncas)], [ringx bot $pat(bot)], [ringx pin $pat(pin)], [ringx tail $pat(tail)], $x_cc + $hx(cc) + 1.5)}]
+set xi [expr {$x0 - [dhw swp] - $ringgap}]
+set xr [expr {$x3 + [dhw swp] + $ringgap}]
+set x_cc [expr {$xr + 0.865 + $hx(cc)}]
+# Every ring has the one half width X
+set X [lmax [list [ringx top $pat(top)] [ringx pcas $pat(pcas)] [ringx ncas $pat(ncas)] [ringx bot $pat(bot)] \
+    [ringx pin $pat(pin)] [ringx tail $pat(tail)] [expr {$x_cc + $hx(cc) + 1.0}]]]
 
-# P1: top units; tracks fa (A drains), vdd (sources and ring), fb (B drains)
-set y(P1) 0
-set rg(P1t) [expr {$y(P1) + [rung top 1]}]
-set rg(P1b) [expr {$y(P1) - [rung top 0]}]
-set P1 [row top $pat(top) $y(P1) [pitch top]]
-lanes top $y(P1) fa1 vdd fb1
-track $t(fa1) [at top [xs $P1 A] 0] [expr {-$x_f}]
-track $t(fb1) [at top [xs $P1 B] 0] $x_f
-track $t(vdd) [concat [at top [xs $P1 AB] 1] [expr {-$X(P)}] $X(P)]
-set b(vbp) [gbus top [xs $P1 AB] $y(P1) 1]
-dummies top $P1 $y(P1) $X(P)
-ring n [expr {-$X(P)}] $rg(P1b) $X(P) $rg(P1t) {n s e w}
+# P1: top units, rows alternately ABBA... and BAAB...; tracks fa (A drains),
+# vdd (sources and ring), fb (B drains), fa and fb swapped row to row so
+# that each sees the gate buses alike
+set rg(P1b) 0
+for {set r 0} {$r < $top_rows} {incr r} {
+    set rg(P1t) $rg(P1b)
+    set yc [expr {$rg(P1t) - [rung top 1]}]
+    set rg(P1b) [expr {$yc - [rung top 0]}]
+    set P1 [row top [expr {$r % 2 ? [string map {A B B A} $pat(top)] : $pat(top)}] $yc [pitch top]]
+    lanes top $yc {*}[expr {$r % 2 ? {fb1 vdd fa1} : {fa1 vdd fb1}}]
+    track $t(fa1) [at top [xs $P1 A] 0] [expr {-$x_f}]
+    track $t(fb1) [at top [xs $P1 B] 0] $x_f
+    track $t(vdd) [concat [at top [xs $P1 AB] 1] [expr {-$X}] $X]
+    lappend yt(fa) $t(fa1) ; lappend yt(fb) $t(fb1)
+    lappend b(vbp) [gbus top [xs $P1 AB] $yc 1]
+    dummies top $P1 $yc $X
+    ring n [expr {-$X}] $rg(P1b) $X $rg(P1t) {n s e w}
+}
+foreach yb $b(vbp) { via1 0 $yb }
+trunk 0 {*}$b(vbp)
+edge vbp m3 n 0 [lmax $b(vbp)]
+edge vdd m1 n [expr {-$X / 2.0}] 0
 
 # P2: pmos cascodes, stripes D S D (drains even); tracks fa|fb, outn|outp
 set y(P2) [expr {$rg(P1b) - [rung pcas 1]}]
@@ -239,8 +287,9 @@ foreach s {-1 1} side {A B} {
     track $t(o2) [concat {*}[lmap k $ev {at pcas [xs $P2 $side] $k}]] [expr {$s * $x_out}]
 }
 set b(vbpc) [gbus pcas [xs $P2 AB] $y(P2) 1]
-dummies pcas $P2 $y(P2) $X(P)
-ring n [expr {-$X(P)}] $rg(P2b) $X(P) $rg(P1b) {s e w}
+sides vbpc $b(vbpc) [expr {[lmax [xs $P2 AB]] + [gx pcas [expr {$pc_nf - 1}]]}] w
+dummies pcas $P2 $y(P2) $X
+ring n [expr {-$X}] $rg(P2b) $X $rg(P1b) {s e w}
 
 # N1: nmos cascodes, drains outside (outn|outp), sources inside (ba|bb)
 set rg(N1t) [expr {$rg(P2b) - 0.265 - 1.3}]      ;# past the nwell by 1.3
@@ -251,48 +300,78 @@ lanes ncas $y(N1) o1 b1
 track $t(o1) [at ncas [xs $N1 A] 0] [expr {-$x_out}] ; track $t(o1) [at ncas [xs $N1 B] 1] $x_out
 track $t(b1) [at ncas [xs $N1 A] 1] [expr {-$x_b}]   ; track $t(b1) [at ncas [xs $N1 B] 0] $x_b
 set b(vbnc) [gbus ncas [xs $N1 AB] $y(N1) 1]
-dummies ncas $N1 $y(N1) $X(N)
-ring p [expr {-$X(N)}] $rg(N1b) $X(N) $rg(N1t) {n s e w}
+sides vbnc $b(vbnc) [expr {[lmax [xs $N1 AB]] + [gx ncas 0]}] e
+dummies ncas $N1 $y(N1) $X
+ring p [expr {-$X}] $rg(N1b) $X $rg(N1t) {n s e w}
 
-# N2: bottom units, drains left (ba/bb), sources right (da/db); gate bus cmfb
+# The outputs leave in the gap between the wells
+set ygap [expr {($rg(P2b) + $rg(N1t)) / 2.0}]
+foreach s {-1 1} net {outn outp} side {w e} {
+    trunk [expr {$s * $x_out}] $t(o2) $ygap $t(o1)
+    edge $net m2 $side [expr {$s * $x_out}] $ygap
+}
+
+# N2: bottom units, drains left on ba/bb in the row. A 1 um row holds only
+# two tracks, so the sources leave below it for da/db.
 set y(N2) [expr {$rg(N1b) - [rung bot 1]}]
-set rg(N2b) [expr {$y(N2) - [rung bot 0]}]
 set N2 [row bot $pat(bot) $y(N2) [pitch bot]]
-lanes bot $y(N2) ba da db bb
-track $t(ba) [at bot [xs $N2 A] 0] [expr {-$x_b}] ; track $t(da) [at bot [xs $N2 A] 1] [expr {-$x_d}]
-track $t(db) [at bot [xs $N2 B] 1] $x_d           ; track $t(bb) [at bot [xs $N2 B] 0] $x_b
+lanes bot $y(N2) ba bb
+set t(da) [expr {$y(N2) - $bot_w / 2.0 - 0.45}] ; set t(db) [expr {$t(da) - $lane}]
+set rg(N2b) [expr {$t(db) - 0.7}]
+track $t(ba) [at bot [xs $N2 A] 0] [expr {-$x_b}] ; track $t(bb) [at bot [xs $N2 B] 0] $x_b
+foreach s {-1 1} side {A B} net {da db} {
+    set xsrc [at bot [xs $N2 $side] 1]
+    foreach x $xsrc { vw m1 $x [expr {$y(N2) - $bot_w / 2.0 + 0.1}] $t($net) 0.23 }
+    track $t($net) $xsrc [expr {$s * $x_d}]
+}
 set b(cmfb) [gbus bot [xs $N2 AB] $y(N2) 1]
-dummies bot $N2 $y(N2) $X(N)
-ring p [expr {-$X(N)}] $rg(N2b) $X(N) $rg(N1b) {n s e w}
+sides cmfb $b(cmfb) [expr {[lmax [xs $N2 AB]] + [gx bot 0]}] w
+dummies bot $N2 $y(N2) $X
+ring p [expr {-$X}] $rg(N2b) $X $rg(N1b) {n s e w}
 
-# N3 holds the resistors and, in its sides, the CMFB; its height is the
-# larger of their needs. CMFB levels down from the band's top rung Y0:
+# N3 holds the resistors and, in its sides, the CMFB. Levels down from the
+# band's top rung Y0: nfets, their p tap strip, m2 tracks, straps, pfets,
+# then Cs under the pfets' ring with cmfb's m4 below it.
 set Y0 $rg(N2b)
-set t(ph2) [expr {$Y0 - 0.55}] ; set t(ph1) [expr {$Y0 - 1.1}]  ;# nfet gates
-set y(swn) [expr {$Y0 - 2.6}]                                   ;# nfets
-set ystrip [expr {$y(swn) - [gy swn] - 0.515}]                  ;# p tap strip, li under the lines
-set ys [expr {$ystrip - 0.55}]                                  ;# straps, riser vias
-set t(vcm) [expr {$ys - 0.55}] ; set t(vbcm) [expr {$ys - 1.1}]
-set y(swp) [expr {$y(swn) - 3.9}]                               ;# pfets
+set y(swn) [expr {$Y0 - 1.15}]
+set ystrip [expr {$y(swn) - [gy swn] - 0.515}]
+# The m2 tracks run between the nfets' and the pfets' inner gate contacts.
+# Each clock has its complement beside it, and the nfets' gate stubs must
+# be as long as the pfets', so the nfets take ph2 at the top and the pfets
+# ph2b at the bottom, each with a companion line (ph2b+, ph2+) beside it,
+# and ph1|ph1b lie at the centre. vcm and vbcm guard the outer clocks.
+set k 0
+foreach net {vcm ph2 ph2b+ ph1 ph1b ph2+ ph2b vbcm} { set t($net) [expr {$ystrip - [incr k] * $lane}] }
+set ys [expr {$t(vbcm) - $lane}]                                ;# straps, riser vias
+set y(swp) [expr {$t(ph2) + $t(ph2b) - $y(swn) + [gy swn] - [gy swp]}]
+if {$y(swp) + [gy swp] > $ys - 0.45} { error "the pfets' gate contacts reach the straps" }
 set rg(swp) [expr {$y(swp) + [gy swp] + 0.515}]                 ;# their n ring's top, li only
-set t(ph1b) [expr {$y(swp) - 1.2}] ; set t(ph2b) [expr {$y(swp) - 1.75}]
-set rg(swb) [expr {$y(swp) - 2.35}]                             ;# its bottom
-set ysense [expr {$ys - 2.05}] ; set ymc [expr {$ys - 1.1}]     ;# sense (m3) and cmfb (m4) to Cc
-set capy(cs) [expr {$ys - 0.6}]                                 ;# caps' bottom edges
-set capy(cc) [expr {min($ys - 3.5, $Y0 - 0.3 - 2 * $hy(cc))}]
-set ytie [expr {min($rg(swb) - 0.3, $capy(cc) - 1.4)}]          ;# vdd to the n ring, 1.2 from Cc
-set band [expr {max(2 * ($hy(res) + $ringgap), $Y0 - $rg(swb) + 0.265 + 1.1, $Y0 - $ytie + 0.6)}]
+set rg(swb) [expr {$y(swp) - [gy swp] - 0.515}]
+set capy(cc) [expr {$y(swp) + 0.2 - 2 * $hy(cc)}]               ;# caps' bottom edges
+set capy(cs) [expr {$rg(swb) - 0.3 - 2 * $hy(cs)}]
+set ymc [expr {$capy(cs) - 0.75}]
+set band [expr {max(2 * ($hy(res) + $ringgap), $Y0 - $capy(cc) + 0.6)}]
 set rg(N3b) [expr {$Y0 - $band}]
-set y(N3) [expr {$Y0 - $band / 2.0}]
+set y(N3) [expr {$Y0 - $hy(res) - $ringgap}]                    ;# at the top, the upper ends above the tracks
 
-# N3: resistors, top ends to the da/db trunks, bottom ends and dummies to the rungs
+# N3: resistors. Each side's string starts at its d trunk on the first
+# resistor, links bottom, top, ... along the side's resistors, and ends on
+# a rung; side B takes its resistors from the right.
 set N3 [row res $pat(res) $y(N3) $res_pitch]
 set pady [expr {($rd_l / 2.0 + $hy(res)) / 2.0}]   ;# on the end contacts
 foreach {c x} $N3 {
-    vw m1 $x [expr {$y(N3) - $pady}] $rg(N3b)
-    if {$c eq "D"} { vw m1 $x [expr {$y(N3) + $pady}] $Y0 }
+    if {$c eq "D"} { vw m1 $x [expr {$y(N3) + $pady}] $Y0 ; vw m1 $x [expr {$y(N3) - $pady}] $rg(N3b) }
 }
-ring p [expr {-$X(N)}] $rg(N3b) $X(N) $Y0 {n s e w}
+foreach side {A B} dy {0.3 -0.3} {
+    set chain [xs $N3 $side]
+    if {$side eq "B"} { set chain [lreverse $chain] }
+    for {set k 1} {$k < $n_res} {incr k} {
+        track [expr {$y(N3) + ($k % 2 ? -$pady : $pady) + $dy}] [lrange $chain [expr {$k - 1}] $k]
+    }
+    set end [expr {$n_res % 2 ? -1 : 1}]
+    vw m1 [lindex $chain end] [expr {$y(N3) + $end * $pady}] [expr {$end < 0 ? $rg(N3b) : $Y0}]
+}
+ring p [expr {-$X}] $rg(N3b) $X $Y0 {n s e w}
 
 # N4: input pair, drains left (fa/fb), sources right (tailn); inp above, inn below
 set y(N4) [expr {$rg(N3b) - [rung pin 1]}]
@@ -303,31 +382,54 @@ track $t(fa4) [at pin [xs $N4 A] 0] [expr {-$x_f}] ; track $t(fb4) [at pin [xs $
 track $t(tn4) [at pin [xs $N4 AB] 1] $x_tailn
 set b(inp) [gbus pin [xs $N4 A] $y(N4) 1]
 set b(inn) [gbus pin [xs $N4 B] $y(N4) -1]
-dummies pin $N4 $y(N4) $X(N)
-ring p [expr {-$X(N)}] $rg(N4b) $X(N) $rg(N3b) {n s e w}
+dummies pin $N4 $y(N4) $X
+ring p [expr {-$X}] $rg(N4b) $X $rg(N3b) {n s e w}
 
-# N5: tail units, drains left (tailn), sources right (the tail pin)
-set y(N5) [expr {$rg(N4b) - [rung tail 1]}]
-set rg(N5b) [expr {$y(N5) - [rung tail 0]}]
-set N5 [row tail $pat(tail) $y(N5) [pitch tail]]
-lanes tail $y(N5) tn5 tail
-track $t(tn5) [at tail [xs $N5 T] 0] $x_tailn ; track $t(tail) [at tail [xs $N5 T] 1]
-set b(vbn) [gbus tail [xs $N5 T] $y(N5) 1]
-dummies tail $N5 $y(N5) $X(N)
-ring p [expr {-$X(N)}] $rg(N5b) $X(N) $rg(N4b) {n s e w}
+# The inputs leave over the end dummies on the row's centre line, mirrored
+foreach net {inp inn} side {w e} xg [list [lmin [xs $N4 A]] [lmax [xs $N4 B]]] {
+    set x [expr {$side eq "w" ? [lmin [xs $N4 D]] : [lmax [xs $N4 D]]}]
+    hw m1 $b($net) $x $xg
+    via12 $x $b($net)
+    vw m3 $x $b($net) $y(N4) 0.4
+    via2 $x $y(N4)
+    edge $net m2 $side $x $y(N4)
+}
+
+# N5: tail units in rows, drains left (tailn), sources right (the tail pin)
+set rg(N5b) $rg(N4b)
+for {set r 0} {$r < $tail_rows} {incr r} {
+    set rg(N5t) $rg(N5b)
+    set yc [expr {$rg(N5t) - [rung tail 1]}]
+    set rg(N5b) [expr {$yc - [rung tail 0]}]
+    set N5 [row tail $pat(tail) $yc [pitch tail]]
+    lanes tail $yc tn5 tail
+    track $t(tn5) [at tail [xs $N5 T] 0] $x_tailn ; track $t(tail) [at tail [xs $N5 T] 1]
+    lappend yt(tn) $t(tn5) ; lappend yt(tail) $t(tail)
+    lappend b(vbn) [gbus tail [xs $N5 T] $yc 1]
+    dummies tail $N5 $yc $X
+    ring p [expr {-$X}] $rg(N5b) $X $rg(N5t) {n s e w}
+}
+foreach yb $b(vbn) { via1 $x_tail $yb }
+trunk $x_tail {*}$b(vbn)
+trunk [expr {-$x_tail}] {*}$yt(tail)
+edge vbn m3 s $x_tail [lmin $b(vbn)]
+edge tail m3 s [expr {-$x_tail}] [lmin $yt(tail)]
+edge vss m1 s [expr {$X / 2.0}] $rg(N5b)
 
 # Trunks between the rows' tracks
-trunk [expr {-$x_f}] $t(fa1) $t(f2) $t(fa4)   ; trunk $x_f $t(fb1) $t(f2) $t(fb4)
-trunk [expr {-$x_out}] $t(o2) $t(o1)          ; trunk $x_out $t(o2) $t(o1)
-trunk [expr {-$x_b}] $t(b1) $t(ba)            ; trunk $x_b $t(b1) $t(bb)
-trunk [expr {-$x_d}] $t(da) [expr {$y(N3) + $pady}] ; trunk $x_d $t(db) [expr {$y(N3) + $pady}]
-via1 [expr {-$x_d}] [expr {$y(N3) + $pady}]   ; via1 $x_d [expr {$y(N3) + $pady}]
-trunk $x_tailn $t(tn4) $t(tn5)
+trunk [expr {-$x_f}] {*}$yt(fa) $t(f2) $t(fa4) ; trunk $x_f {*}$yt(fb) $t(f2) $t(fb4)
+vw m3 [expr {-$x_f}] $t(fb4) $t(fa4) 0.4      ;# on to fb's level, to see the input pair as fb does
+trunk [expr {-$x_b}] $t(b1) $t(ba)             ; trunk $x_b $t(b1) $t(bb)
+foreach s {-1 1} net {da db} {
+    trunk [expr {$s * $x_d}] $t($net) [expr {$y(N3) + $pady}]
+    via1 [expr {$s * $x_d}] [expr {$y(N3) + $pady}]
+}
+trunk $x_tailn $t(tn4) {*}$yt(tn)
 
 # --------------------------------------------------------------------------
 # CMFB: transmission gates, nfet over pfet, joined by m1 lines that cross
-# the taps, beside their caps. The p half (left) mirrors the n half; from
-# the axis out:  TG4 [cmfb|csb]  TG2 [csb|vbcm]  TG1 [vcm|cst]  TG3 [cst|sense]  Cs  Cc
+# the taps. The n half (left) mirrors the p half; from the axis out:
+#   TG4 [cmfb|csb]  TG2 [csb|vbcm]  TG1 [vcm|cst]  TG3 [cst|sense]  Cc
 # --------------------------------------------------------------------------
 set cols {}
 foreach {in out g} {cmfb csb ph2 csb vbcm ph1 vcm cst ph1 cst sense ph2} {
@@ -337,7 +439,7 @@ set linein  [expr {max([phw swn], [phw swp]) + 0.15}]   ;# the lines clear the i
 set lineoff [expr {$linein + 0.33}]
 set lx [expr {($lineoff + $linein) / 2.0}]
 foreach s {-1 1} {
-    set sd [expr {$s < 0 ? "p" : "n"}]
+    set sd [expr {$s < 0 ? "n" : "p"}]
     foreach {ax in out g} $cols {
         foreach v {in out} { if {[set $v] in {sense cst csb}} { set $v [set $v]$sd } }
         set x [expr {$s * $ax}]
@@ -346,19 +448,19 @@ foreach s {-1 1} {
         foreach side {-1 1} {
             set xl [expr {$x + $side * $lx}]
             vw m1 $xl $y(swp) $y(swn) 0.33
-            foreach d {swn swp} {   ;# a tab from each stripe out to its line
-                set h [expr {[dict get $dev($d) w] / 2.0}]
-                rect m1 [expr {$x + $side * ([sx $d 1] - 0.115)}] [expr {$y($d) - $h}] [expr {$x + $side * $lineoff}] [expr {$y($d) + $h}]
+            foreach dv {swn swp} {   ;# a tab from each stripe out to its line
+                set h [expr {[dict get $dev($dv) w] / 2.0}]
+                rect m1 [expr {$x + $side * ([sx $dv 1] - 0.115)}] [expr {$y($dv) - $h}] [expr {$x + $side * $lineoff}] [expr {$y($dv) + $h}]
             }
             lappend lines([expr {$side * $s < 0 ? $in : $out}]) $xl
         }
-        # the inner gate contacts, unused, get m1 enough for its minimum area (m1.6)
-        rect m1 [expr {$x - [phw swn]}] [expr {$y(swn) - [gy swn] + 0.115}] [expr {$x + [phw swn]}] [expr {$y(swn) - [gy swn] - 0.215}]
-        rect m1 [expr {$x - [phw swp]}] [expr {$y(swp) + [gy swp] - 0.115}] [expr {$x + [phw swp]}] [expr {$y(swp) + [gy swp] + 0.215}]
-        # the outer ones: nfet up to ph1/ph2, pfet down to ph1b/ph2b
-        vw m1 $x [expr {$y(swn) + [gy swn] - 0.115}] [expr {$t($g) + 0.16}] [expr {2 * [phw swn]}]
+        # the outer gate contacts, unused, get m1 enough for its minimum area (m1.6)
+        rect m1 [expr {$x - [phw swn]}] [expr {$y(swn) + [gy swn] - 0.115}] [expr {$x + [phw swn]}] [expr {$y(swn) + [gy swn] + 0.215}]
+        rect m1 [expr {$x - [phw swp]}] [expr {$y(swp) - [gy swp] + 0.115}] [expr {$x + [phw swp]}] [expr {$y(swp) - [gy swp] - 0.215}]
+        # the inner ones: nfet down to ph1/ph2, pfet up to ph1b/ph2b
+        vw m1 $x [expr {$y(swn) - [gy swn] + 0.115}] [expr {$t($g) - 0.16}] [expr {2 * [phw swn]}]
         via1 $x $t($g)
-        vw m1 $x [expr {$y(swp) - [gy swp] + 0.115}] [expr {$t(${g}b) - 0.16}] [expr {2 * [phw swp]}]
+        vw m1 $x [expr {$y(swp) + [gy swp] - 0.115}] [expr {$t(${g}b) + 0.16}] [expr {2 * [phw swp]}]
         via1 $x $t(${g}b)
     }
     # a p tap strip under the nfets, tied beyond TG3 to the band's top rung
@@ -369,44 +471,50 @@ foreach s {-1 1} {
     vw m1 $xo $ystrip $Y0 0.3
     hw m1 $ystrip [expr {$xo - 0.25}] [expr {$xo + 0.25}] 0.29
     lappend cuts [list mcon-h $ystrip [expr {$xo - 0.15}] [expr {$xo + 0.15}]]
-    # an n ring round the pfets, tied in m3 down the cell's side to the P2 ring
-    set xi [expr {$s * ($x0 - [dhw swp] - $ringgap)}] ; set xr [expr {$s * ($x3 + [dhw swp] + $ringgap)}]
-    ring n [expr {min($xi, $xr)}] $rg(swb) [expr {max($xi, $xr)}] $rg(swp) {s e w}
-    via12 [expr {$s * $X(P)}] [expr {$rg(P2b) + 0.6}]
-    vw m3 [expr {$s * $X(P)}] [expr {$ytie - 0.2}] [expr {$rg(P2b) + 0.6}] 0.4
-    hw m3 $ytie [expr {$s * $X(P)}] $xr 0.4
-    vw m1 $xr $ytie $rg(swb) 0.29
-    via12 $xr $ytie
+    # an n ring round the pfets, tied in m3 up its inner side to the P2 ring
+    ring n [expr {min($s * $xi, $s * $xr)}] $rg(swb) [expr {max($s * $xi, $s * $xr)}] $rg(swp) {s e w}
+    via12 [expr {$s * $xi}] $rg(P2b) ; via12 [expr {$s * $xi}] $y(swp)
+    vw m3 [expr {$s * $xi}] $y(swp) $rg(P2b) 0.4
 }
-foreach g {ph1 ph2 ph1b ph2b} { hw m2 $t($g) [expr {-$x3 - 0.5}] [expr {$x3 + 0.5}] }
+# The clocks and vcm, vbcm run edge to edge, and every line that crosses
+# them sees each clock and its complement alike. ph2+ and ph2b+ join their
+# nets at the axis.
+foreach net {ph2 ph2b+ ph1 ph1b ph2+ ph2b} { hw m2 $t($net) [expr {-$X}] $X }
+foreach net {ph1 ph1b ph2 ph2b} { edge $net m2 w [expr {-$X}] $t($net) }
+trunk -0.6 $t(ph2) $t(ph2+) ; trunk 0.6 $t(ph2b+) $t(ph2b)
+foreach net {vcm vbcm} { track $t($net) $lines($net) [list [expr {-$X}] $X] ; edge $net m2 e $X $t($net) }
 foreach net {cstp cstn csbp csbn} { hw m1 $ys [expr {[lmin $lines($net)] - 0.165}] [expr {[lmax $lines($net)] + 0.165}] }
-foreach net {vcm vbcm} { track $t($net) $lines($net) }
 
-# MIM caps, the p half mirrored so that each bottom plate's m4 strip lies
-# outside. cst meets Cs's plate at ys; sense passes under Cs to Cc's.
+# MIM caps, the n half mirrored so that each bottom plate's m4 strip lies
+# outside. cst drops to Cs in m3 and csb to its top plate in m4. sense runs
+# in m3 from TG3 into Cc and on to the edge, and cmfb reaches Cc's top plate
+# in m4 below Cs.
+set x_cs [expr {$x0 - $lx + 1.5 + $hx(cs)}]   ;# plate 1.3 from cmfb's m3 (capm.11)
 foreach {ok what} [list \
-    [expr {$capy(cs) + 2 * $hy(cs) <= $Y0 - 0.3 + 1e-6}] "Cs in the band" \
-    [expr {$ysense >= $capy(cc) + 0.5 && $ymc <= $capy(cc) + 2 * $hy(cc) - 0.6}] "sense and cmfb on Cc"] {
+    [expr {[lmin $lines(cstp)] + 0.2 <= $x_cs + $hx(cs) - 0.1}] "cst on Cs" \
+    [expr {[lmax $lines(csbp)] - 0.19 >= $x_cs - $hx(cs) + 0.4}] "csb on Cs" \
+    [expr {$ymc - 0.2 >= $capy(cc) + 0.5}] "cmfb on Cc"] {
     if {!$ok} { error "the CMFB does not fit: $what" }
 }
 foreach s {-1 1} {
-    set sd [expr {$s < 0 ? "p" : "n"}]
+    set sd [expr {$s < 0 ? "n" : "p"}]
     foreach k {cc cs} {
         set x [expr {$s * [set x_$k]}]
         getcell $cell($k) {*}[expr {$s < 0 ? "h" : ""}] child 0 0 parent [u $x] [u [expr {$capy($k) + $hy($k)}]]
         set top($k) [expr {$x - $s * ($hx($k) - 0.2 - [set ${k}_s] / 2.0)}]   ;# capm centre (bot_surround 0.2)
         set edge($k) [expr {$x - $s * $hx($k)}]                                ;# inner edge
     }
-    set xc [expr {$s * [lmax [lmap v $lines(cst$sd) {expr {$s * $v}}]]}]     ;# cst, outer end of the strap
+    set xc [expr {$s * [lmin [lmap v $lines(cst$sd) {expr {$s * $v}}]]}]     ;# cst, inner end of the strap
     via12 $xc $ys
-    hw m3 $ys $xc [expr {$edge(cs) + $s * 0.5}] 0.4
-    set xsn [lindex $lines(sense$sd) 0]                                        ;# sense, TG3's outer line
-    via12 $xsn $ysense
-    hw m3 $ysense $xsn [expr {$edge(cc) + $s * 0.5}] 0.4
-    set xb [expr {([lmin $lines(csb$sd)] + [lmax $lines(csb$sd)]) / 2.0}]     ;# csb by m4 to Cs's top plate
+    vw m3 $xc [expr {$capy(cs) + 2 * $hy(cs) - 0.5}] $ys 0.4
+    set xb [expr {$s * [lmax [lmap v $lines(csb$sd) {expr {$s * $v}}]]}]     ;# csb, outer end of its strap
     via12 $xb $ys ; via3 $xb $ys ; pad m3 $xb $ys 0.5                          ;# m3 minimum area (m3.6)
-    hw m4 $ys $xb $top(cs) 0.38
-    set xm [expr {$s * ($x0 - $lx)}]           ;# cmfb: up to the bottom units' gate bus, m4 to Cc's top plate
+    vw m4 $xb [expr {$capy(cs) + 2 * $hy(cs) - 0.6}] $ys 0.38
+    set xsn [lindex $lines(sense$sd) 0]
+    via12 $xsn $y(swp)
+    hw m3 $y(swp) $xsn [expr {$edge(cc) + $s * 0.5}] 0.4
+    edge sense$sd m3 [expr {$s < 0 ? "w" : "e"}] [expr {$s * ($x_cc + $hx(cc) - 0.3)}] [expr {$capy(cc) + $hy(cc)}]
+    set xm [expr {$s * ($x0 - $lx)}]
     via12 $xm $ys
     vw m3 $xm [expr {$ymc - 0.19}] $b(cmfb) 0.4
     via3 $xm $ymc
@@ -415,7 +523,7 @@ foreach s {-1 1} {
 }
 
 # --------------------------------------------------------------------------
-# Cuts, then the ports in the schematic's order, each on metal of this cell
+# Cuts, then the ports in the schematic's order, each out to the outline
 # --------------------------------------------------------------------------
 foreach c $cuts {
     lassign $c layer c1 c2 c3
@@ -425,23 +533,23 @@ foreach c $cuts {
         default { pad $layer $c1 $c2 $c3 }
     }
 }
-set yout [expr {($t(o1) + $t(o2)) / 2.0}]
-foreach {name layer x yy} [list \
-    inp m1 0 $b(inp)   inn m1 0 $b(inn)   outp m3 $x_out $yout   outn m3 [expr {-$x_out}] $yout \
-    sensep m3 [expr {-$x_cs}] $ysense   sensen m3 $x_cs $ysense \
-    cmfb m3 [expr {$lx - $x0}] [expr {($ys + $Y0) / 2.0}]   tail m2 0 $t(tail) \
-    vbp m1 0 $b(vbp)   vbpc m1 0 $b(vbpc)   vbnc m1 0 $b(vbnc)   vbn m1 0 $b(vbn) \
-    vbcm m2 0 $t(vbcm)   vcm m2 0 $t(vcm)   ph1 m2 0 $t(ph1)   ph1b m2 0 $t(ph1b) \
-    ph2 m2 0 $t(ph2)   ph2b m2 0 $t(ph2b) \
-    vdd m1 [expr {-$X(P)}] [expr {$y(P1) + 1.0}]   vss m1 [expr {-$X(N)}] [expr {$y(N5) + 1.0}]] {
-    box values [u [expr {$x - 0.05}]] [u [expr {$yy - 0.05}]] [u [expr {$x + 0.05}]] [u [expr {$yy + 0.05}]]
+catch {cellname delete "(UNNAMED)"}   ;# Magic's empty start-up cell, which it cannot save
+select top cell
+lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2
+foreach name {inp inn outp outn sensep sensen cmfb tail vbp vbpc vbnc vbn vbcm vcm ph1 ph1b ph2 ph2b vdd vss} {
+    lassign [dict get $edges $name] layer side x yp
+    set w [expr {$layer in {m3 m4} ? 0.4 : 0.3}]
+    switch $side {
+        w { hw $layer $yp $x1 $x $w ; set lb [list $x1 [expr {$yp - 0.05}] [expr {$x1 + 0.1}] [expr {$yp + 0.05}]] }
+        e { hw $layer $yp $x $x2 $w ; set lb [list [expr {$x2 - 0.1}] [expr {$yp - 0.05}] $x2 [expr {$yp + 0.05}]] }
+        n { vw $layer $x $yp $y2 $w ; set lb [list [expr {$x - 0.05}] [expr {$y2 - 0.1}] [expr {$x + 0.05}] $y2] }
+        s { vw $layer $x $y1 $yp $w ; set lb [list [expr {$x - 0.05}] $y1 [expr {$x + 0.05}] [expr {$y1 + 0.1}]] }
+    }
+    box values {*}[lmap v $lb {u $v}]
     label $name c $layer
     port make
 }
 
-catch {cellname delete "(UNNAMED)"}   ;# Magic's empty start-up cell, which it cannot save
-select top cell
-lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2
 puts [format "ota: %.3f x %.3f um, %.1f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 writeall force
 gds write ota.gds
