@@ -21,12 +21,12 @@
 # Counts and sizes (um); a change here redraws the cell
 # --------------------------------------------------------------------------
 set n_top  16  ; set top_w  2.5 ; set top_l  4 ; set top_rows  4 ;# xm4a*/xm4b*, units a side
-set n_bot  4   ; set bot_w  1   ; set bot_l  4                    ;# xm2a*/xm2b*, units a side
-set n_tail 24  ; set tail_w 1.5 ; set tail_l 8 ; set tail_rows 4 ;# xmt*
+set n_bot  5   ; set bot_w  1   ; set bot_l  4                    ;# xm2a*/xm2b*, units a side
+set n_tail 22  ; set tail_w 1.5 ; set tail_l 8 ; set tail_rows 4 ;# xmt*
 set in_w   36  ; set in_l   0.5 ; set in_nf  6                    ;# xm1a/xm1b
 set pc_w   10  ; set pc_l   0.5 ; set pc_nf  2                    ;# xm5a/xm5b
 set nc_w   4   ; set nc_l   0.5                                   ;# xm3a/xm3b
-set n_res  3   ; set rd_l   9                                     ;# xrda*/xrdb*, res_high_po_0p35 in series, a side
+set n_res  3   ; set rd_l   7.5                                     ;# xrda*/xrdb*, res_high_po_0p35 in series, a side
 set cc_s   6.9 ; set cs_s   3.4                                   ;# MIM squares, Cc and Cs
 set swn_w 0.42 ; set swn_l 0.15                                   ;# CMFB nfet_01v8_lvt switches
 set swp_w 0.42 ; set swp_l 0.35                                   ;# CMFB pfet_01v8_lvt switches
@@ -236,9 +236,12 @@ load ota
 foreach {key n} [list bot $n_bot pin $in_nf res $n_res] { set pat($key) [ends [abba $n]] }
 set d [string repeat D $n_dummy]
 foreach key {pcas ncas} { set pat($key) ${d}AB$d }
-if {$n_top % $top_rows || $n_tail % $tail_rows} { error "the top or tail units do not split into whole rows" }
+if {$n_top % $top_rows} { error "the top units do not split into whole rows" }
 set pat(top)  [ends [abba [expr {$n_top / $top_rows}]]]
-set pat(tail) $d[string repeat T [expr {$n_tail / $tail_rows}]]$d
+# Tail rows take the units in turn, so they differ by one unit at most
+for {set r 0} {$r < $tail_rows} {incr r} {
+    set pat(tail,$r) $d[string repeat T [expr {($n_tail + $tail_rows - 1 - $r) / $tail_rows}]]$d
+}
 set xres [expr {([string length $pat(res)] - 1) / 2.0 * $res_pitch + $hx(res)}]
 set x_d  [expr {(([string length $pat(res)] - 1) / 2.0 - [string first A $pat(res)]) * $res_pitch}]
 # The CMFB halves beside the resistors: switch columns TG4 (x0) to TG3 (x3)
@@ -250,7 +253,7 @@ set xr [expr {$x3 + [dhw swp] + $ringgap}]
 set x_cc [expr {$xr + 0.865 + $hx(cc)}]
 # Every ring has the one half width X
 set X [lmax [list [ringx top $pat(top)] [ringx pcas $pat(pcas)] [ringx ncas $pat(ncas)] [ringx bot $pat(bot)] \
-    [ringx pin $pat(pin)] [ringx tail $pat(tail)] [expr {$x_cc + $hx(cc) + 1.0}]]]
+    [ringx pin $pat(pin)] [ringx tail $pat(tail,0)] [expr {$x_cc + $hx(cc) + 1.0}]]]
 
 # P1: top units, rows alternately ABBA... and BAAB...; tracks fa (A drains),
 # vdd (sources and ring), fb (B drains), fa and fb swapped row to row so
@@ -401,7 +404,7 @@ for {set r 0} {$r < $tail_rows} {incr r} {
     set rg(N5t) $rg(N5b)
     set yc [expr {$rg(N5t) - [rung tail 1]}]
     set rg(N5b) [expr {$yc - [rung tail 0]}]
-    set N5 [row tail $pat(tail) $yc [pitch tail]]
+    set N5 [row tail $pat(tail,$r) $yc [pitch tail]]
     lanes tail $yc tn5 tail
     track $t(tn5) [at tail [xs $N5 T] 0] $x_tailn ; track $t(tail) [at tail [xs $N5 T] 1]
     lappend yt(tn) $t(tn5) ; lappend yt(tail) $t(tail)
