@@ -1,15 +1,13 @@
 * ==========================================================================
 * ota.spice              folded-cascode OTA with switched-capacitor CMFB
 * ==========================================================================
-* Sizes from design/size_ota.tcl (make size), which solves the gm/ID flow at
-* ss, 85 C, high cap in units of the bias currents: 6 tail units, 6 top
-* units and 6 bottom units a side. The gm/ID, ID and Vdsat quoted beside
-* each device are its printout at that corner. Mirrored currents are built
-* from repeated instances of the biasgen diode's geometry, because the kit's
-* model bins make a wider or multi-finger device track it badly across
-* corners (11.0 to 13.7 for a nominal 10 between ff and ss cold). Junction
-* areas are estimates, w x 0.29 um for each diffusion. Wire loads come from
-* the extraction of the drawn cell.
+* Every mirrored current is built from repeated units of 0.5 uA, each the
+* geometry of the biasgen diode that sets it: 22 tail units, 16 top units
+* and 5 bottom units a side. The tail is larger than a side's top current,
+* so the cascode on the slewing side starves for the first tens of ns of
+* each phase (design note 15). Junction areas are estimates, w x 0.29 um
+* for each diffusion. Wire loads come from the extraction of the drawn
+* cell.
 
 .subckt ota inp inn outp outn sensep sensen cmfb tail vbp vbpc vbnc vbn
 + vbcm vcm ph1 ph1b ph2 ph2b vdd vss
@@ -17,52 +15,91 @@
 * --------------------------------------------------------------------------
 * Input pair and tail
 * --------------------------------------------------------------------------
-xm1a fa inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=10.4 as=10.4 pd=72.6 ps=72.6   ; 6 uA, gm/ID 20.8, the least current that settles in the sizing flow
+xm1a fa inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=10.4 as=10.4 pd=72.6 ps=72.6   ; 5.5 uA, gm/ID near 20, holds the phase-2 loop above 4.8 MHz at ss_hot
 xm1b fb inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=10.4 as=10.4 pd=72.6 ps=72.6   ; matched to xm1a
-xmt0 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; tail unit, 2 uA, gm/ID 11.0, vdsat 0.17 V, the biasgen vbn diode's geometry
-xmt1 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; as xmt0
-xmt2 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; as xmt0
-xmt3 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; as xmt0
-xmt4 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; as xmt0
-xmt5 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; as xmt0
+xmt00 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; tail unit, 0.5 uA, vdsat 0.17 V, the biasgen vbn diode's geometry
+xmt01 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt02 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt03 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt04 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt05 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt06 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt07 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt08 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt09 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt10 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt11 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt12 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt13 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt14 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt15 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt16 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt17 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt18 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt19 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt20 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
+xmt21 tailn vbn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; as xmt00
 
 * --------------------------------------------------------------------------
 * Folded branches
 * --------------------------------------------------------------------------
-xm4a0 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; top unit, 2 uA, gm/ID 9.7, vdsat 0.16 V for low noise, the biasgen vbp diode's geometry
-xm4a1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4a2 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4a3 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4a4 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4a5 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4b0 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4b1 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4b2 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4b3 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4b4 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm4b5 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; as xm4a0
-xm5a outn vbpc fa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; pmos cascode, 6 uA, gm/ID 13.0, short for the fold-node pole
+xm4a00 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; top unit, 0.5 uA, vdsat 0.16 V for low noise, the biasgen vbp diode's geometry
+xm4a01 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a02 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a03 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a04 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a05 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a06 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a07 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a08 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a09 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a10 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a11 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a12 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a13 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a14 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4a15 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b00 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b01 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b02 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b03 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b04 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b05 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b06 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b07 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b08 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b09 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b10 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b11 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b12 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b13 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b14 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm4b15 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
+xm5a outn vbpc fa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; pmos cascode, 2.5 uA, short for the fold-node pole
 xm5b outp vbpc fb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; matched to xm5a
-xm3a outn vbnc ba vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; nmos cascode, 6 uA, gm/ID 15.8
+xm3a outn vbnc ba vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; nmos cascode, 2.5 uA
 xm3b outp vbnc bb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; matched to xm3a
-xm2a0 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; bottom unit, 1 uA, gm/ID 12.2, vdsat 0.15 V and 8 um2 against thermal and flicker noise
-xm2a1 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2a2 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2a3 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2a4 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2a5 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b0 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b1 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b2 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b3 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b4 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
-xm2b5 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xm2a0
+xm2a0 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; bottom unit, 0.5 uA, vdsat 0.15 V against thermal and flicker noise, the biasgen vbcm diode's geometry
+xm2a1 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
+xm2a2 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
+xm2a3 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
+xm2a4 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
+xm2b0 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
+xm2b1 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
+xm2b2 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
+xm2b3 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
+xm2b4 bb cmfb db vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
 
 * The kit's nfet_01v8 has a noise gamma near 2.2, so bare bottom units would be
-* the largest noise source. One resistor a side under them brings their
-* gamma to 0.94 in the sizing flow, at the cost of 68 mV of swing headroom.
-xrda da vss vss sky130_fd_pr__res_high_po_0p35 l=9     ; degeneration, 11.3 kohm at ss high R, 9.0 at low R, 85 C
-xrdb db vss vss sky130_fd_pr__res_high_po_0p35 l=9     ; matched to xrda
+* the largest noise source. Three resistors in series under each side's
+* bottom units drop 62 mV and cut their noise to that of a degenerated
+* source.
+xrda0 da da1 vss sky130_fd_pr__res_high_po_0p35 l=7.5   ; degeneration, a third of 24.8 kohm nominal
+xrda1 da1 da2 vss sky130_fd_pr__res_high_po_0p35 l=7.5   ; as xrda0
+xrda2 da2 vss vss sky130_fd_pr__res_high_po_0p35 l=7.5   ; as xrda0
+xrdb0 db db1 vss sky130_fd_pr__res_high_po_0p35 l=7.5   ; matched to xrda0
+xrdb1 db1 db2 vss sky130_fd_pr__res_high_po_0p35 l=7.5   ; matched to xrda1
+xrdb2 db2 vss vss sky130_fd_pr__res_high_po_0p35 l=7.5   ; matched to xrda2
 
 * --------------------------------------------------------------------------
 * Switched-capacitor CMFB
