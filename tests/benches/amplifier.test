@@ -8,8 +8,12 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches amplifier.tcl]
 
-set schematic [file join $root cells ota.spice]
+# The extracted-style cases were cut from an earlier design of the OTA,
+# whose schematic is kept beside them. The product's own schematic is
+# checked on its own below.
 set cases     [file join $root tests cases extracted]
+set schematic [file join $cases schematic.spice]
+set product   [file join $root cells ota.spice]
 
 proc readCase {name} {
     global cases
@@ -72,6 +76,11 @@ set groups [lrange $groups 0 end]
 test schematic-groups {the schematic merges into its thirteen amplifier devices} {
     sizes [amplifier::devices $schematic $schematic]
 } $groups
+
+test product-groups {the product's schematic merges into the same thirteen groups} {
+    set devices [amplifier::devices $product $product]
+    list [llength $devices] [lsort -unique [lmap entry $devices {dict get $entry group}]]
+} {13 {bottom degeneration ncascode pair pcascode tail top}}
 
 test schematic-members {every amplifier instance is summed, no switch is} {
     set names [members [amplifier::devices $schematic $schematic]]

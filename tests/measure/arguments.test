@@ -38,6 +38,6 @@ foreach command {
 
 test public-procs {the public procs are all covered above} {
     lsort [lmap name [info procs ::measure::\[a-z\]*] {namespace tail $name}]
-} {average capacitance corner_from_pole crossings geometric_fit held_instants held_power integrate ktc_power lowpass_power percent_error phase_margin phase_settling polyfit probe_margin read_columns sample settled_after slew thd tian tone value_at wander worst}
+} {average capacitance corner_from_pole crossings geometric_fit held_instants held_power integrate integration_phases ktc_power lowpass_power percent_error phase_margin phase_settling polyfit probe_margin read_columns sample settled_after slew thd tian tone value_at wander worst}
 
 cleanupTests
