@@ -494,14 +494,18 @@ proc measure::phase_settling {t v phases tol min_step} {
 # Integration phases as {start end} pairs: from ph2 rising through half the
 # supply to ph2e first leaving the rail (99 % of the supply). The summing-node
 # switches begin to open inside that edge, and their charge would be read as
-# an unsettled output if the phase ended any later.
+# an unsettled output if the phase ended any later. The rail is the median
+# of ph2's high samples, because the clock edges overshoot the supply by
+# tens of mV and a level taken from the peak would lie above the rail.
 proc measure::integration_phases {t ph2 ph2e} {
     lassign [Series $t $ph2 t ph2] t ph2
     lassign [Series $t $ph2e t ph2e] t ph2e
-    set supply [worst $ph2 max]
-    if {$supply <= 0} {
+    set peak [worst $ph2 max]
+    if {$peak <= 0} {
         Fail "ph2 never rises above 0 V"
     }
+    set high [lsort -real [lmap v $ph2 {expr {$v > 0.5 * $peak ? $v : [continue]}}]]
+    set supply [lindex $high [expr {[llength $high] / 2}]]
     set starts [crossings $t $ph2 [expr {0.5 * $supply}] rise]
     set ends   [crossings $t $ph2e [expr {0.99 * $supply}] fall]
     set phases {}

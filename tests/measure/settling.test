@@ -194,6 +194,18 @@ test phases-glitch-at-90 {ended at 90 % of the supply, the same glitch is read} 
     expr {[dict get $result worst] > 1.9e-6}
 } 1
 
+test phases-overshoot {clock edges that overshoot the rail leave the end at 99 % of it} {
+    lassign [clock_edges $time] ph2 ph2e
+    # 40 mV spikes on both clocks' edges, above the 1.8 V rail
+    foreach index {501 502 2500 2501} {
+        lset ph2 $index 1.84
+        lset ph2e [expr {$index - 400}] 1.84
+    }
+    set phases [measure::integration_phases $time $ph2 $ph2e]
+    lassign [lindex $phases 0] start end
+    list [llength $phases] [near $end 2.501e-6 1e-12]
+} {1 ok}
+
 test phases-two-cycles {each ph2 rise pairs with the next ph2e fall} {
     set ph2 {0 1.8 1.8 0 0 1.8 1.8 0 0}
     set ph2e {0 1.8 1.8 0 0 1.8 1.8 0 0}
