@@ -171,18 +171,18 @@ xms3 vbpc trim3 d3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * --------------------------------------------------------------------------
 * vbp diode and pmos cascode bias
 * --------------------------------------------------------------------------
-* The diode is a top unit under a quarter of the OTA's pmos cascode, so it
+* The diode is a top unit under a fifth of the OTA's pmos cascode, so it
 * works at the top units' drain voltage. vbpc is tapped below it through
 * xrp, which sets how far the top units sit above their vdsat.
 xmp0 p0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58      ; vbp diode, 0.50 uA, one OTA top unit
-xmc0 vbp vbpc p0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; 0.50 uA, the OTA's pmos cascode at a quarter of its width and current
+xmc0 vbp vbpc p0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; 0.50 uA, the OTA's pmos cascode at a fifth of its width and current
 xrp vbp vbpc vss sky130_fd_pr__res_high_po_0p35 l=130                                        ; 0.50 uA, 66 mV, leaves the top units 40 to 69 mV above vdsat over the corners
 
 * --------------------------------------------------------------------------
 * Tail diode
 * --------------------------------------------------------------------------
 * Three feed units and three diode units, so that their mismatch against
-* the OTA's 24 tail units stays inside the trim budget.
+* the OTA's 22 tail units stays inside the trim budget.
 xmp1a p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58      ; 0.50 uA, top unit feeding the tail diode
 xmp1b p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58      ; as xmp1a, 0.50 uA
 xmp1c p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58      ; as xmp1a, 0.50 uA
@@ -196,27 +196,30 @@ xmn1c vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.5
 * --------------------------------------------------------------------------
 * CMFB reference and nmos cascode bias
 * --------------------------------------------------------------------------
-* One bottom unit under a quarter of the OTA's nmos cascode, so that it
-* works at the bottom node's voltage. Its twelve resistors carry a quarter
+* One bottom unit under a fifth of the OTA's nmos cascode, so that it
+* works at the bottom node's voltage. Its fifteen resistors carry a fifth
 * of the current of the OTA's three, with the same drop. vbnc is tapped
 * above vbcm through xrn, which places the bottom node.
 xmp2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58       ; 0.50 uA, top unit feeding the CMFB reference
 xmc2 vbnc vbpc p2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; 0.50 uA, as xmc0
 xrn vbnc vbcm vss sky130_fd_pr__res_high_po_0p35 l=310                                        ; 0.50 uA, 155 mV, puts the bottom node at 0.285 V at ss_hot
-xmn2 vbcm vbnc n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; 0.50 uA, the OTA's nmos cascode at a quarter of its width and current
+xmn2 vbcm vbnc n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; 0.50 uA, the OTA's nmos cascode at a fifth of its width and current
 xmn3 n2 vbcm dcm00 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; CMFB reference, 0.50 uA, one OTA bottom unit
-xrc00 dcm00 dcm01 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; OTA degeneration unit, 0.50 uA, 5 mV
-xrc01 dcm01 dcm02 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc02 dcm02 dcm03 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc03 dcm03 dcm04 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc04 dcm04 dcm05 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc05 dcm05 dcm06 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc06 dcm06 dcm07 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc07 dcm07 dcm08 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc08 dcm08 dcm09 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc09 dcm09 dcm10 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc10 dcm10 dcm11 vss sky130_fd_pr__res_high_po_0p35 l=9                                      ; as xrc00, 0.50 uA, 5 mV
-xrc11 dcm11 vss vss sky130_fd_pr__res_high_po_0p35 l=9                                        ; as xrc00, 0.50 uA, 5 mV
+xrc00 dcm00 dcm01 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; OTA degeneration unit, 0.50 uA, 4 mV
+xrc01 dcm01 dcm02 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc02 dcm02 dcm03 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc03 dcm03 dcm04 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc04 dcm04 dcm05 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc05 dcm05 dcm06 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc06 dcm06 dcm07 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc07 dcm07 dcm08 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc08 dcm08 dcm09 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc09 dcm09 dcm10 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc10 dcm10 dcm11 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc11 dcm11 dcm12 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc12 dcm12 dcm13 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc13 dcm13 dcm14 vss sky130_fd_pr__res_high_po_0p35 l=7.5                                    ; as xrc00, 0.50 uA, 4 mV
+xrc14 dcm14 vss vss sky130_fd_pr__res_high_po_0p35 l=7.5                                      ; as xrc00, 0.50 uA, 4 mV
 
 * --------------------------------------------------------------------------
 * Estimated wire loads

@@ -75,10 +75,10 @@ xm4b12 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.5
 xm4b13 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
 xm4b14 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
 xm4b15 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; as xm4a00
-xm5a outn vbpc fa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; pmos cascode, 2.5 uA, short for the fold-node pole
-xm5b outp vbpc fb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; matched to xm5a
-xm3a outn vbnc ba vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; nmos cascode, 2.5 uA
-xm3b outp vbnc bb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; matched to xm3a
+xm5a outn vbpc fa vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58  ; pmos cascode, 2.5 uA, short for the fold-node pole, five times the biasgen replica
+xm5b outp vbpc fb vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58  ; matched to xm5a
+xm3a outn vbnc ba vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58     ; nmos cascode, 2.5 uA, five times the biasgen replica
+xm3b outp vbnc bb vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58     ; matched to xm3a
 xm2a0 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; bottom unit, 0.5 uA, vdsat 0.15 V against thermal and flicker noise, the biasgen vbcm diode's geometry
 xm2a1 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0
 xm2a2 ba cmfb da vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xm2a0

@@ -24,8 +24,8 @@ set n_top  16  ; set top_w  2.5 ; set top_l  4 ; set top_rows  4 ;# xm4a*/xm4b*,
 set n_bot  5   ; set bot_w  1   ; set bot_l  4                    ;# xm2a*/xm2b*, units a side
 set n_tail 22  ; set tail_w 1.5 ; set tail_l 8 ; set tail_rows 4 ;# xmt*
 set in_w   36  ; set in_l   0.5 ; set in_nf  6                    ;# xm1a/xm1b
-set pc_w   10  ; set pc_l   0.5 ; set pc_nf  2                    ;# xm5a/xm5b
-set nc_w   4   ; set nc_l   0.5                                   ;# xm3a/xm3b
+set pc_w   12.5; set pc_l   0.5 ; set pc_nf  2                    ;# xm5a/xm5b
+set nc_w   5   ; set nc_l   0.5                                   ;# xm3a/xm3b
 set n_res  3   ; set rd_l   7.5                                     ;# xrda*/xrdb*, res_high_po_0p35 in series, a side
 set cc_s   6.9 ; set cs_s   3.4                                   ;# MIM squares, Cc and Cs
 set swn_w 0.42 ; set swn_l 0.15                                   ;# CMFB nfet_01v8_lvt switches
