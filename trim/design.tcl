@@ -7,7 +7,7 @@
 # 0.5 uA. A change to either design moves its figure here and nowhere else.
 
 namespace eval design {
-    variable supply_step  11.47e-6
+    variable supply_step  10.57e-6
     variable tail_current 11.0e-6
 
     # DAC gain (20 + code) / 26: code 15 adds 15 units to the 20 of code 0,
