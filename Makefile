@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function step settle supply startup loop noise trim model
 
-.PHONY: all test unit build signoff cputime typical carray luts size clean
+.PHONY: all test unit build signoff cputime typical carray luts size predict clean
 
 all: carray
 
@@ -22,6 +22,9 @@ luts:
 
 size:
 	$(MAKE) -C design size
+
+predict:
+	$(MAKE) -C design predict
 
 # --------------------------------------------------------------------------
 # Layout of the OTA: Magic draws it from the kit's generators

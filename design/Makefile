@@ -4,20 +4,25 @@
 
 ROOT    := $(abspath $(CURDIR)/..)
 LUTS    := $(ROOT)/build/luts
-CORNERS := ss_85 tt_27 ss_m40
+CORNERS := ss_85 tt_27 ss_m40 tt_85
 STAMPS  := $(CORNERS:%=$(LUTS)/%.done)
 
-.PHONY: luts size test clean
+.PHONY: luts size predict test clean
 
 luts: $(STAMPS)
 
-# One ngspice run per corner, so make -j2 builds two corners at once
-$(LUTS)/%.done: sweep.tcl luts.tcl
+# One ngspice run per corner, so make -j2 builds two corners at once. The
+# unit geometries come from gmid.tcl and the switch from cells/tgate.spice.
+$(LUTS)/%.done: sweep.tcl luts.tcl gmid.tcl $(ROOT)/cells/tgate.spice
 	tclsh luts.tcl $(LUTS) $*
 	touch $@
 
 size: luts
 	tclsh size_ota.tcl -luts $(LUTS)
+
+# The OTA as the netlist builds it, biased by the diodes of biasgen
+predict: luts
+	tclsh size_ota.tcl -luts $(LUTS) -netlist $(ROOT)/cells/ota.spice -bias diodes
 
 test:
 	cd $(ROOT) && tclsh tests/all.tcl tests/design

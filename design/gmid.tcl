@@ -20,58 +20,181 @@ namespace eval gmid {
 # section 14. M1 is the input pair, M2 the top sources, M3 the PMOS
 # cascodes, M4 the NMOS cascodes and M5 the bottom sources. M0 is the tail.
 #
-# Mirrored currents are built from repeated units of one geometry per
-# kind, because the kit's model bins make a wider or multi-finger device
-# track the bias diode badly across corners. Cascodes have no unit current.
+# Mirrored currents are built from repeated units of 0.5 uA, each of one
+# geometry per kind, because the kit's model bins make a wider or
+# multi-finger device track the bias diode badly across corners. The
+# tables hold every unit at its own width. Cascodes have no unit current.
+# Their gates come from the two weak diodes of biasgen (pbias, nbias), each
+# fed by one unit, so the source of each cascode sits at the difference of
+# two gate-source voltages.
 #
-# The bottom units of a side share one res_high_po_0p35 resistor to vss
-# (l = 9 um). Its value at 85 C at high and low R comes from the kit's
-# model: the high value sets the headroom and the gain, the low one the
-# noise.
+# The bottom units of a side sit on three res_high_po_0p35 resistors in
+# series (l = 9 um each). The values of one resistor and of one MIM unit at
+# each R and C corner come from the kit's models, by an operating point and
+# an AC run.
+#
+# The OTA current budget of 17 uA (20 uA before) and the settling budget of
+# 360 ns (330 ns before) are those of the step "Current" in "BONAS
+# architecture", section 8.
 proc gmid::default_spec {} {
-    return [dict create \
-        corner          ss \
-        celsius         85 \
+    set spec [dict create \
+        corner          ss_hot \
+        noise_corner    ss_low \
+        corners {
+            tt       {process tt vdd 1.80 celsius  27 res nominal cap nominal tables tt_27}
+            ss_cold  {process ss vdd 1.62 celsius -40 res high    cap high    tables ss_m40}
+            ss_hot   {process ss vdd 1.62 celsius  85 res high    cap high    tables ss_85}
+            tt_hot   {process tt vdd 1.80 celsius  85 res nominal cap nominal tables tt_85}
+            ss_low   {process ss vdd 1.62 celsius  85 res low     cap low     tables ss_85}
+        } \
+        cold            ss_cold \
+        cascode_bias    centred \
         clock           1e6 \
         units           {c1 20 c2 27 c3 10} \
-        unit_high       64e-15 \
-        unit_low        47e-15 \
+        mim             {nominal 55.13e-15 high 63.71e-15 low 47.30e-15} \
         cpar            30e-15 \
+        cbottom         30e-15 \
         cload           1e-12 \
         ccmfb_c         100e-15 \
         ccmfb_s         25e-15 \
         cwire           50e-15 \
-        settle_time     330e-9 \
+        step            0.4 \
+        settle_tolerance 1e-3 \
+        settle_min_step 0.08 \
+        settle_time     360e-9 \
         settle_ratio    3000 \
         vod_step        0.47 \
         fu_min          4.8e6 \
         pole_ratio      4 \
         pm_min          60 \
         gain_min_db     60 \
-        vdd             1.62 \
-        vcm             0.81 \
         swing           0.4 \
-        vds_source      0.2 \
         stack_margin    0 \
         cm_margin       0.04 \
         noise_max       240e-6 \
         flicker         50e-6 \
-        current_max     20e-6 \
+        current_max     17e-6 \
         gamma           0.7 \
-        degeneration    {w 0.35 l 9 high 11.26e3 low 9.03e3} \
+        degeneration {
+            w 0.35 l 9 count 3
+            ohms {
+                nominal {-40  9655 27  9918 85 10226}
+                high    {-40 10983 27 11281 85 11633}
+                low     {-40  8246 27  8469 85  8732}
+            }
+        } \
         cells {
-            tail      {kind nmos  w 6   l 8    nf 1  current 2e-6}
-            top       {kind pmos  w 10  l 4    nf 1  current 2e-6}
-            bottom    {kind nmos  w 2   l 4    nf 1  current 1e-6}
-            pcascode  {kind pmos  w 10  l 0.5  nf 2  current {}}
-            ncascode  {kind nmos  w 4   l 0.5  nf 1  current {}}
+            tail      {kind nmos  w 1.5  l 8    nf 1  current 0.5e-6}
+            top       {kind pmos  w 2.5  l 4    nf 1  current 0.5e-6}
+            bottom    {kind nmos  w 1    l 4    nf 1  current 0.5e-6}
+            pcascode  {kind pmos  w 10   l 0.5  nf 2  current {}}
+            ncascode  {kind nmos  w 4    l 0.5  nf 1  current {}}
+        } \
+        bias {
+            pbias     {kind pmos  w 1    l 10   nf 1  current 0.5e-6}
+            nbias     {kind nmos  w 0.42 l 14   nf 1  current 0.5e-6}
         } \
         input_widths    {12 18 24 30 36} \
         input_lengths   {0.25 0.5 1} \
         input_finger    6 \
-        tail_units_max  10 \
-        top_units_max   10 \
+        tail_units      {8 32} \
+        top_units_max   24 \
     ]
+    return [at_corner $spec [dict get $spec corner] [dict get $spec noise_corner]]
+}
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+
+# Value of one degeneration resistor, linear in temperature between the
+# kit's points
+proc gmid::resistor_ohms {spec corner celsius} {
+    set points [dict get $spec degeneration ohms $corner]
+    set temperatures [lmap {t r} $points {set t}]
+    set celsius [expr {min(max($celsius, [lindex $temperatures 0]), [lindex $temperatures end])}]
+    foreach {t0 r0} [lrange $points 0 end-2] {t1 r1} [lrange $points 2 end] {
+        if {$celsius >= $t0 && $celsius <= $t1} {
+            return [expr {$r0 + ($r1 - $r0) * ($celsius - $t0) / double($t1 - $t0)}]
+        }
+    }
+    return [lindex $points 1]
+}
+
+# The specification with the supply, temperature and passives of one
+# corner, and the capacitance and resistance of another for the noise
+proc gmid::at_corner {spec name {noise ""}} {
+    if {$noise eq ""} {
+        set noise $name
+    }
+    foreach key [list $name $noise] {
+        if {![dict exists $spec corners $key]} {
+            error "unknown corner $key"
+        }
+    }
+    set corner [dict get $spec corners $name]
+    set quiet  [dict get $spec corners $noise]
+    set vdd    [dict get $corner vdd]
+    set unit   [dict get $spec mim [dict get $corner cap]]
+    set count  [dict get $spec degeneration count]
+    dict set spec at             $name
+    dict set spec noise_at       $noise
+    dict set spec process        [dict get $corner process]
+    dict set spec vdd            $vdd
+    dict set spec vcm            [expr {$vdd / 2.0}]
+    dict set spec celsius        [dict get $corner celsius]
+    dict set spec unit           $unit
+    dict set spec cap_scale      [expr {$unit / [dict get $spec mim nominal]}]
+    dict set spec resistor       [expr {$count * [resistor_ohms $spec \
+        [dict get $corner res] [dict get $corner celsius]]}]
+    dict set spec noise_celsius  [dict get $quiet celsius]
+    dict set spec unit_noise     [dict get $spec mim [dict get $quiet cap]]
+    dict set spec resistor_noise [expr {$count * [resistor_ohms $spec \
+        [dict get $quiet res] [dict get $quiet celsius]]}]
+    return $spec
+}
+
+# A unit or bias cell of the specification
+proc gmid::cell {spec role} {
+    foreach group {cells bias} {
+        if {[dict exists $spec $group $role]} {
+            return [dict get $spec $group $role]
+        }
+    }
+    error "unknown cell $role"
+}
+
+proc gmid::model {kind} {
+    variable models
+    return [dict get $models $kind]
+}
+
+# Roles swept at their own width: every cell with a unit current
+proc gmid::unit_roles {spec} {
+    set roles {}
+    foreach group {cells bias} {
+        dict for {role cell} [dict get $spec $group] {
+            if {[dict get $cell current] ne ""} {
+                lappend roles $role
+            }
+        }
+    }
+    return $roles
+}
+
+# {device w l} of every unit role, once each, for the table sweep
+proc gmid::unit_geometries {spec} {
+    set result {}
+    set seen {}
+    foreach role [unit_roles $spec] {
+        set cell [cell $spec $role]
+        set geometry [list [model [dict get $cell kind]] [dict get $cell w] [dict get $cell l]]
+        if {$geometry ni $seen} {
+            lappend seen $geometry
+            lappend result {*}$geometry
+        }
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------
@@ -317,6 +440,63 @@ proc gmid::gamma_at {table l vds target} {
     return $sum
 }
 
+
+# On-resistance of the filter's switches at half the supply
+proc gmid::load_switch {file} {
+    set text [read_text $file "switch table"]
+    set header {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$header eq ""} {
+            set header $fields
+            continue
+        }
+        set position [lsearch -exact $header ron]
+        if {$position < 0 || [llength $fields] != [llength $header]} {
+            error "switch table $file has no on-resistance"
+        }
+        set value [lindex $fields $position]
+        if {![is_number $value] || $value <= 0} {
+            error "switch table $file: '$value' is not a resistance"
+        }
+        return $value
+    }
+    error "switch table $file has no data rows"
+}
+
+# File stem of a unit table, as sweep::unit_name writes it
+proc gmid::unit_stem {device w l} {
+    set size [string map {. p - m} [format %g $w]]
+    set length [string map {. p - m} [format %g $l]]
+    return "${device}_w${size}_l${length}"
+}
+
+# Every table of one corner of the specification: the three devices, each
+# unit at its own width, the noise tables where the corner has them and
+# the switch
+proc gmid::load_corner {directory spec name} {
+    set corner [dict get $spec corners $name tables]
+    set tables [dict create]
+    foreach {kind device} {lvt nfet_01v8_lvt nmos nfet_01v8 pmos pfet_01v8} {
+        dict set tables $kind [load_table [file join $directory $device.$corner.tsv]]
+        set noise [file join $directory $device.$corner.noise.tsv]
+        if {[file exists $noise]} {
+            dict set tables noise_$kind [load_noise_table $noise]
+        }
+    }
+    foreach role [unit_roles $spec] {
+        set cell [cell $spec $role]
+        set stem [unit_stem [model [dict get $cell kind]] [dict get $cell w] [dict get $cell l]]
+        dict set tables unit_$role [load_table [file join $directory $stem.$corner.tsv]]
+    }
+    dict set tables switch [load_switch [file join $directory tgate.$corner.tsv]]
+    return $tables
+}
+
 # ----------------------------------------------------------------------
 # Lookup
 # ----------------------------------------------------------------------
@@ -438,6 +618,31 @@ proc gmid::lookup {table mode target l vds vsb} {
     return $result
 }
 
+# Drain current per micrometre at a gate-source voltage, VDS and VSB
+# interpolated as in lookup
+proc gmid::density_at_vgs {table l vds vsb vgs} {
+    set sum 0.0
+    foreach {vds_point vds_weight} [bracket [dict get $table grid_vds] $vds VDS] {
+        foreach {vsb_point vsb_weight} [bracket [dict get $table grid_vsb] $vsb VSB] {
+            set curve [dict get $table curves [curve_key $l $vds_point $vsb_point]]
+            set voltages [dict get $curve vgs]
+            set logid [dict get $curve logid]
+            if {$vgs < [lindex $voltages 0] || $vgs > [lindex $voltages end]} {
+                error "VGS [format %.3f $vgs] V is outside the table range"
+            }
+            foreach low [lrange $voltages 0 end-1] high [lrange $voltages 1 end] \
+                    first [lrange $logid 0 end-1] second [lrange $logid 1 end] {
+                if {$vgs >= $low && $vgs <= $high} {
+                    set value [expr {$first + ($second - $first) * ($vgs - $low) / ($high - $low)}]
+                    break
+                }
+            }
+            set sum [expr {$sum + $vds_weight * $vsb_weight * $value}]
+        }
+    }
+    return [expr {exp($sum)}]
+}
+
 # Scales a per-micrometre point to a device carrying the given current.
 proc gmid::device {point current} {
     set width [expr {$current / [dict get $point jd]}]
@@ -492,9 +697,15 @@ proc gmid::capacitors {spec unit} {
     return $result
 }
 
-proc gmid::external_load {spec} {
-    return [expr {[dict get $spec cload] + [dict get $spec ccmfb_c]
-        + [dict get $spec ccmfb_s] + [dict get $spec cwire]}]
+# Capacitance on each output outside the feedback network. The CMFB's
+# sampling capacitor Cs is on the output in ph2 only.
+proc gmid::external_load {spec {phase 2}} {
+    set cmfb [dict get $spec ccmfb_c]
+    if {$phase == 2} {
+        set cmfb [expr {$cmfb + [dict get $spec ccmfb_s]}]
+    }
+    return [expr {[dict get $spec cload] + [dict get $spec cwire]
+        + [dict get $spec cap_scale] * $cmfb}]
 }
 
 proc gmid::beta_integrate {spec unit cin} {
@@ -512,16 +723,147 @@ proc gmid::beta_hold {spec unit cin} {
 proc gmid::load_integrate {spec unit beta cself} {
     set c [capacitors $spec $unit]
     set feedback [expr {[dict get $c c2] + [dict get $c c3]}]
-    return [expr {[external_load $spec] + (1.0 - $beta) * $feedback + $cself}]
+    return [expr {[external_load $spec 2] + (1.0 - $beta) * $feedback + $cself}]
 }
 
 proc gmid::load_hold {spec unit beta cself} {
     set c [capacitors $spec $unit]
-    return [expr {[external_load $spec] + (1.0 - $beta) * [dict get $c c2] + $cself}]
+    return [expr {[external_load $spec 1] + (1.0 - $beta) * [dict get $c c2] + $cself}]
 }
 
 # ----------------------------------------------------------------------
-# Settling, loop and noise
+# Loop
+# ----------------------------------------------------------------------
+
+# Complex numbers are {re im} pairs
+proc gmid::complex_add {a b} {
+    lassign $a x y
+    lassign $b u v
+    return [list [expr {$x + $u}] [expr {$y + $v}]]
+}
+
+proc gmid::complex_multiply {a b} {
+    lassign $a x y
+    lassign $b u v
+    return [list [expr {$x * $u - $y * $v}] [expr {$x * $v + $y * $u}]]
+}
+
+proc gmid::complex_divide {a b} {
+    lassign $a x y
+    lassign $b u v
+    set d [expr {$u * $u + $v * $v}]
+    return [list [expr {($x * $u + $y * $v) / $d}] [expr {($y * $u - $x * $v) / $d}]]
+}
+
+proc gmid::admittance {s c {g 0.0}} {
+    return [complex_add [list $g 0.0] [complex_multiply $s [list $c 0.0]]]
+}
+
+# A capacitor in series with a resistance
+proc gmid::series {s c r} {
+    set impedance [complex_add [list $r 0.0] [complex_divide {1.0 0.0} [admittance $s $c]]]
+    return [complex_divide {1.0 0.0} $impedance]
+}
+
+# Element values of the differential half circuit around the OTA
+proc gmid::network {spec cin cself ron} {
+    set c [capacitors $spec [dict get $spec unit]]
+    return [dict merge $c [dict create \
+        summing  [expr {$cin + [dict get $spec cpar]}] \
+        output1  [expr {[external_load $spec 1] + $cself}] \
+        output2  [expr {[external_load $spec 2] + $cself}] \
+        bottom   [dict get $spec cbottom] \
+        ron      $ron]]
+}
+
+# Return ratio of the half circuit at the complex frequency s, broken at
+# the OTA's output current. In ph2, C3 reaches the output and the summing
+# node through one switch each, and C1 reaches the summing node through
+# one switch while its bottom plate sees half the joining switch to the
+# other side, a virtual ground. In ph1 only C2 is in the loop.
+proc gmid::return_ratio {network phase gm wp2 gout s} {
+    dict with network {}
+    set yo [admittance $s [set output$phase] $gout]
+    if {$phase == 2} {
+        set plate [admittance $s $bottom [expr {2.0 / $ron}]]
+        set sample [complex_divide {1.0 0.0} [complex_add \
+            [complex_divide {1.0 0.0} [series $s $c1 $ron]] \
+            [complex_divide {1.0 0.0} $plate]]]
+        set yf [complex_add [admittance $s $c2] [series $s $c3 [expr {2.0 * $ron}]]]
+        set ys [complex_add [admittance $s $summing] $sample]
+    } else {
+        set yf [admittance $s $c2]
+        set ys [admittance $s $summing]
+    }
+    set transconductance [complex_divide [list $gm 0.0] \
+        [complex_add {1.0 0.0} [complex_multiply $s [list [expr {1.0 / $wp2}] 0.0]]]]
+    set denominator [complex_add [complex_multiply $yo [complex_add $ys $yf]] \
+        [complex_multiply $yf $ys]]
+    return [complex_multiply $transconductance [complex_divide $yf $denominator]]
+}
+
+# 1 + T(-sigma), real on the negative real axis, or nothing at a pole of T
+proc gmid::closed_loop {network phase gm wp2 gout sigma} {
+    if {[catch {lindex [return_ratio $network $phase $gm $wp2 $gout \
+            [list [expr {-$sigma}] 0.0]] 0} value]} {
+        return ""
+    }
+    return [expr {$value + 1.0}]
+}
+
+# Unity-gain frequency and phase margin of the return ratio, and the time
+# constant of the closed loop's slowest real pole, where T(-sigma) = -1.
+# A loop whose poles have all turned complex is given the time constant of
+# its unity-gain frequency.
+proc gmid::loop {network phase gm wp2 gout} {
+    variable pi
+    set low 1e3
+    set high 1e10
+    for {set step 0} {$step < 80} {incr step} {
+        set frequency [expr {sqrt($low * $high)}]
+        lassign [return_ratio $network $phase $gm $wp2 $gout \
+            [list 0.0 [expr {2.0 * $pi * $frequency}]]] re im
+        if {hypot($re, $im) > 1.0} {
+            set low $frequency
+        } else {
+            set high $frequency
+        }
+    }
+    set margin [expr {180.0 + atan2($im, $re) * 180.0 / $pi}]
+
+    set tau ""
+    set previous ""
+    for {set sigma 1e5} {$sigma < 1e11 && $tau eq ""} {set sigma [expr {$sigma * 1.05}]} {
+        set value [closed_loop $network $phase $gm $wp2 $gout $sigma]
+        if {$previous ne "" && $value ne "" && $previous < 0 && $value >= 0} {
+            set a [expr {$sigma / 1.05}]
+            set b $sigma
+            for {set step 0} {$step < 60} {incr step} {
+                set middle [expr {0.5 * ($a + $b)}]
+                set check [closed_loop $network $phase $gm $wp2 $gout $middle]
+                if {$check eq ""} {
+                    break
+                }
+                if {$check < 0} {
+                    set a $middle
+                } else {
+                    set b $middle
+                }
+            }
+            if {$check ne "" && abs($check) < 1e-3} {
+                set tau [expr {1.0 / $middle}]
+            }
+        }
+        set previous $value
+    }
+    if {$tau eq ""} {
+        set tau [expr {1.0 / (2.0 * $pi * $frequency)}]
+    }
+    return [dict create fu $frequency pm $margin tau $tau]
+}
+
+# ----------------------------------------------------------------------
+# Settling
 # ----------------------------------------------------------------------
 
 proc gmid::slew_ratio {vod beta gmid} {
@@ -530,9 +872,10 @@ proc gmid::slew_ratio {vod beta gmid} {
 }
 
 # Slewing plus linear settling in units of tau ("OTA for SC Circuits",
-# section 13).
+# section 13). Slewing hands over at 1/X of the step, so the linear part
+# is ln(ratio / X), as in the lecture's listing. Its text prints ln(ratio X).
 proc gmid::settle_count {x ratio} {
-    return [expr {$x - 1.0 + log($x * $ratio)}]
+    return [expr {$x - 1.0 + log($ratio / $x)}]
 }
 
 proc gmid::required_fu {spec beta gmid} {
@@ -543,20 +886,92 @@ proc gmid::required_fu {spec beta gmid} {
     return [expr {max($fu, [dict get $spec fu_min])}]
 }
 
-# Crossover of a one-pole loop with a second pole, and its phase margin.
-proc gmid::crossover {wu wp2} {
-    if {$wp2 == Inf} {
-        return $wu
+# Differential current of a slewing OTA. The side whose input takes the
+# whole tail passes P - N units to its cascode, or none when the tail is
+# larger, and then the other input takes the tail's excess from its own
+# top units. The difference is the smaller of the tail and twice the
+# quiescent cascode current. A starved side's top units work into the
+# collapsed fold node, at the VDS given as their current (stretched).
+proc gmid::slew_current {currents {stretched ""}} {
+    set top [dict get $currents top]
+    if {$stretched eq ""} {
+        set stretched $top
     }
-    set a [expr {1.0 / ($wp2 * $wp2)}]
-    return [expr {sqrt((sqrt(1.0 + 4.0 * $a * $wu * $wu) - 1.0) / (2.0 * $a))}]
+    set tail [dict get $currents tail]
+    return [expr {min($tail, $stretched + $top - $tail)}]
 }
 
-proc gmid::phase_margin {wu wp2} {
-    variable pi
-    set wc [crossover $wu $wp2]
-    return [expr {90.0 - atan($wc / $wp2) * 180.0 / $pi}]
+# Summing-node and output voltages the instant the ph2 switches close:
+# C1 brings the sampled input, the emptied C3 joins C2, and the OTA has
+# not moved yet. Differential volts.
+proc gmid::charge_share {network previous input} {
+    dict with network {}
+    set feedback [expr {$c2 + $c3}]
+    set a [expr {$feedback + $c1 + $summing}]
+    set b [expr {$output2 + $feedback}]
+    set left  [expr {-$c2 * $previous - $c1 * $input}]
+    set right [expr {($output2 + $c2) * $previous}]
+    set output [expr {($right * $a + $feedback * $left) / ($a * $b - $feedback * $feedback)}]
+    set summing_node [expr {($left + $feedback * $output) / $a}]
+    return [list $summing_node $output]
 }
+
+# Time to the band from an output error e0. Above SR tau the OTA slews and
+# then settles linearly from SR tau ("OTA for SC Circuits", section 13).
+# A starved OTA first spends the fold node's collapse on the slewing side
+# at the full top current, before its slewing current falls.
+proc gmid::settle_time {e0 band rate tau {collapse {}}} {
+    set linear [expr {$rate * $tau}]
+    set time 0.0
+    set error $e0
+    if {$error > $linear && [llength $collapse]} {
+        lassign $collapse duration early
+        set moved [expr {min($early * $duration, $error - $linear)}]
+        set time [expr {$moved / $early}]
+        set error [expr {$error - $moved}]
+    }
+    if {$error > $linear} {
+        set time [expr {$time + ($error - $linear) / $rate}]
+        set error $linear
+    }
+    if {$error > $band} {
+        set time [expr {$time + $tau * log($error / $band)}]
+    }
+    return $time
+}
+
+# Each counted phase of the settle bench's full-scale step: its output
+# step, band and settling time, and the worst of them
+proc gmid::settling {spec network beta load tau currents collapse {stretched ""}} {
+    set units [dict get $spec units]
+    set gain [sc_gain $units]
+    set pole [sc_pole $units]
+    set scale [expr {double([dict get $units c1]) / ([dict get $units c2] + [dict get $units c3])}]
+    set input [dict get $spec step]
+    set previous [expr {-$gain * $input}]
+    set rate [expr {[slew_current $currents $stretched] / $load}]
+    set phases {}
+    set worst 0.0
+    for {set count 0} {$count < 100} {incr count} {
+        set final [expr {$pole * $previous + $scale * $input}]
+        set step [expr {abs($final - $previous)}]
+        if {$step <= [dict get $spec settle_min_step]} {
+            break
+        }
+        lassign [charge_share $network $previous $input] summing_node
+        set error [expr {abs($summing_node) / $beta}]
+        set band [expr {[dict get $spec settle_tolerance] * $step}]
+        set time [settle_time $error $band $rate $tau $collapse]
+        lappend phases [list $step $band $time]
+        set worst [expr {max($worst, $time)}]
+        set previous $final
+    }
+    return [dict create worst $worst phases $phases rate $rate]
+}
+
+# ----------------------------------------------------------------------
+# Gain and noise
+# ----------------------------------------------------------------------
 
 proc gmid::kappa {m1 m2 m3} {
     set g3 [expr {[dict get $m3 gm] + [dict get $m3 gmb]}]
@@ -581,7 +996,7 @@ proc gmid::degenerated_gamma {gamma device r} {
 }
 
 # Output conductance of the two cascoded branches ("OTA for SC Circuits",
-# section 14).
+# section 14)
 proc gmid::output_conductance {m1 m2 m3 m4 m5} {
     set fold [expr {[dict get $m1 gds] + [dict get $m2 gds]}]
     set g3 [expr {[dict get $m3 gm] + [dict get $m3 gmb]}]
@@ -592,7 +1007,17 @@ proc gmid::output_conductance {m1 m2 m3 m4 m5} {
     return [expr {$upper + $lower}]
 }
 
+# Differential gain with one output at each end of its swing. The CMFB
+# holds the output common mode, so the two sides' currents must raise
+# equal and opposite voltages, and the gain is set by the mean of the
+# two output conductances.
+proc gmid::differential_gain {transconductance high low} {
+    return [expr {2.0 * $transconductance / ($high + $low)}]
+}
+
+
 # Noise factor of "OTA for SC Circuits", section 14, with a gamma for
+# each device. Cascode noise is neglected.
 # each device. Cascode noise is neglected.
 proc gmid::noise_factor {m1 gamma1 m2 gamma2 m5 gamma5} {
     set others [expr {$gamma2 * [dict get $m2 gm] + $gamma5 * [dict get $m5 gm]}]
@@ -607,7 +1032,7 @@ proc gmid::noise_factor {m1 gamma1 m2 gamma2 m5 gamma5} {
 # allowance added in power.
 proc gmid::noise_parts {spec alpha beta2 load2 beta1 load1 unit} {
     variable boltzmann
-    set kt     [expr {$boltzmann * ([dict get $spec celsius] + 273.15)}]
+    set kt     [expr {$boltzmann * ([dict get $spec noise_celsius] + 273.15)}]
     set pole   [sc_pole [dict get $spec units]]
     set memory [expr {1.0 - $pole * $pole}]
     set c      [capacitors $spec $unit]
@@ -637,7 +1062,7 @@ proc gmid::noise_parts {spec alpha beta2 load2 beta1 load1 unit} {
 # the self-loading grow with that current and are given per ampere of it.
 proc gmid::solve_beta {spec gmid kappa cin_per_amp cself_per_amp} {
     variable pi
-    set unit [dict get $spec unit_high]
+    set unit [dict get $spec unit]
     set maximum [beta_integrate $spec $unit 0.0]
     set beta [expr {0.75 * $maximum}]
     set current 0.0
@@ -677,10 +1102,10 @@ proc gmid::continuous_tail {spec result} {
 # Unit counts
 # ----------------------------------------------------------------------
 
-# Branch currents of N tail units and P top units per side. The top units
-# must carry the whole tail, so the cascode branch on the slewing side
-# keeps a current of at least zero. The bottom units carry the rest of the
-# top current, and their count must come out whole.
+# Branch currents of N tail units and P top units per side. The bottom
+# units carry the rest of the top current, at least one unit, and their
+# count must come out whole. P may lie below N: the cascode on the slewing
+# side then starves, which the settling model holds.
 proc gmid::branch_currents {spec tail_units top_units} {
     foreach {name count} [list N $tail_units P $top_units] {
         if {![string is entier -strict $count] || $count < 1} {
@@ -689,11 +1114,11 @@ proc gmid::branch_currents {spec tail_units top_units} {
     }
     set tail [expr {$tail_units * [dict get $spec cells tail current]}]
     set top  [expr {$top_units * [dict get $spec cells top current]}]
-    if {$top < $tail * (1.0 - 1e-9)} {
-        error "P = $top_units top units per side carry less than the\
-            N = $tail_units tail units, so the slewing side would starve"
-    }
     set cascode [expr {$top - $tail / 2.0}]
+    if {$cascode < [dict get $spec cells bottom current] * (1.0 - 1e-9)} {
+        error "P = $top_units top units per side leave the cascodes less than\
+            one bottom unit over half of N = $tail_units tail units"
+    }
     set bottom [expr {$cascode / [dict get $spec cells bottom current]}]
     if {abs($bottom - round($bottom)) > 1e-6} {
         error "the cascode current [format %.3g $cascode] A is not a whole\
@@ -703,6 +1128,7 @@ proc gmid::branch_currents {spec tail_units top_units} {
         cascode $cascode bottom_units [expr {round($bottom)}] \
         total [expr {2.0 * $top}]]
 }
+
 
 # ----------------------------------------------------------------------
 # Design evaluation
@@ -732,12 +1158,112 @@ proc gmid::input_point {table spec density l fold_node} {
     return [dict merge $point [dict create tail $tail]]
 }
 
-# Operating point of one cell instance
+# Operating point of one cell instance. A unit is read from its own
+# table where the tables hold one.
 proc gmid::cell_point {tables spec role current vds vsb} {
-    set cell [dict get $spec cells $role]
-    set table [dict get $tables [dict get $cell kind]]
+    set cell [cell $spec $role]
+    if {[dict exists $tables unit_$role]} {
+        set table [dict get $tables unit_$role]
+    } else {
+        set table [dict get $tables [dict get $cell kind]]
+    }
     return [lookup $table density [expr {$current / [dict get $cell w]}] \
-        [dict get $cell l] [clamp [dict get $table grid_vds] $vds] $vsb]
+        [dict get $cell l] [clamp [dict get $table grid_vds] $vds] \
+        [clamp [dict get $table grid_vsb] $vsb]]
+}
+
+# Gate-source voltage of a diode-connected bias cell at its unit current
+proc gmid::diode_vgs {tables spec role} {
+    set vgs 0.8
+    for {set step 0} {$step < 30} {incr step} {
+        set point [cell_point $tables $spec $role [dict get [cell $spec $role] current] $vgs 0]
+        set next [dict get $point vgs]
+        if {abs($next - $vgs) < 1e-5} {
+            break
+        }
+        set vgs $next
+    }
+    return $next
+}
+
+# Cascode gates and the nodes below the cascodes. With the bias "diodes"
+# each gate is a diode voltage of biasgen from its rail (wide-swing
+# cascode bias), so the fold node lies one PMOS cascode VSG below vbpc and
+# the NMOS cascode source one VGS below vbnc, both with their body effect.
+# With the bias "centred" the flow places the two nodes so that the source
+# and the cascode of each stack keep equal margins over Vdsat at the end
+# of the swing that squeezes them, and the gates are what biasgen must
+# deliver.
+# Node below a cascode whose gate is held: the fold node under the PMOS
+# cascode or the source of the NMOS cascode, with the cascode at its own
+# VDS to the output and with its body effect
+proc gmid::cascode_node {tables spec role current gate output} {
+    set vdd [dict get $spec vdd]
+    set pmos [expr {[dict get [cell $spec $role] kind] eq "pmos"}]
+    set node [expr {$pmos ? $vdd - 0.25 : 0.25}]
+    for {set step 0} {$step < 60} {incr step} {
+        if {$pmos} {
+            set point [cell_point $tables $spec $role $current [expr {$node - $output}] [expr {$vdd - $node}]]
+            set next [expr {$gate + [dict get $point vgs]}]
+        } else {
+            set point [cell_point $tables $spec $role $current [expr {$output - $node}] $node]
+            set next [expr {$gate - [dict get $point vgs]}]
+        }
+        if {abs($next - $node) < 1e-6} {
+            break
+        }
+        set node [expr {0.5 * ($node + $next)}]
+    }
+    return [list $next $point]
+}
+
+proc gmid::cascode_bias {tables spec current drop} {
+    set vdd [dict get $spec vdd]
+    set vcm [dict get $spec vcm]
+    switch -- [dict get $spec cascode_bias] {
+        diodes {
+            set vbpc [expr {$vdd - [diode_vgs $tables $spec pbias]}]
+            set vbnc [diode_vgs $tables $spec nbias]
+            lassign [cascode_node $tables $spec pcascode $current $vbpc $vcm] fold p3
+            lassign [cascode_node $tables $spec ncascode $current $vbnc $vcm] low p4
+        }
+        centred {
+            set high   [expr {$vcm + [dict get $spec swing]}]
+            set bottom [expr {$vcm - [dict get $spec swing]}]
+            set fold [expr {$vdd - 0.2}]
+            set low  [expr {$drop + 0.2}]
+            for {set step 0} {$step < 60} {incr step} {
+                set p2 [cell_point $tables $spec top [dict get $spec cells top current] \
+                    [expr {$vdd - $fold}] 0]
+                set p5 [cell_point $tables $spec bottom [dict get $spec cells bottom current] \
+                    [expr {$low - $drop}] $drop]
+                set q3 [cell_point $tables $spec pcascode $current [expr {$fold - $high}] \
+                    [expr {$vdd - $fold}]]
+                set q4 [cell_point $tables $spec ncascode $current [expr {$bottom - $low}] $low]
+                set spare_p [expr {$vdd - $high - [dict get $p2 vdsat] - [dict get $q3 vdsat]}]
+                set spare_n [expr {$bottom - $drop - [dict get $p5 vdsat] - [dict get $q4 vdsat]}]
+                set next_fold [expr {$vdd - [dict get $p2 vdsat] - 0.5 * $spare_p}]
+                set next_low  [expr {$drop + [dict get $p5 vdsat] + 0.5 * $spare_n}]
+                if {abs($next_fold - $fold) < 1e-6 && abs($next_low - $low) < 1e-6} {
+                    break
+                }
+                set fold [expr {0.5 * ($fold + $next_fold)}]
+                set low  [expr {0.5 * ($low + $next_low)}]
+            }
+            set p3 [cell_point $tables $spec pcascode $current [expr {$fold - $vcm}] \
+                [expr {$vdd - $fold}]]
+            set p4 [cell_point $tables $spec ncascode $current [expr {$vcm - $low}] $low]
+            set vbpc [expr {$fold - [dict get $p3 vgs]}]
+            set vbnc [expr {$low + [dict get $p4 vgs]}]
+        }
+        default {
+            error "unknown cascode bias [dict get $spec cascode_bias]"
+        }
+    }
+    if {$fold >= $vdd || $low <= $drop} {
+        error "the cascode bias leaves no room for the sources"
+    }
+    return [dict create vbpc $vbpc vbnc $vbnc fold $fold low $low p3 $p3 p4 $p4]
 }
 
 proc gmid::gamma_for {tables role spec l vds gmid} {
@@ -749,7 +1275,7 @@ proc gmid::gamma_for {tables role spec l vds gmid} {
 }
 
 # Design keys: tail_units (N), top_units (P), width and length of the
-# input pair.
+# input pair. The specification carries its corner (at_corner).
 proc gmid::evaluate {tables spec design} {
     variable pi
     dict with design {}
@@ -758,24 +1284,24 @@ proc gmid::evaluate {tables spec design} {
     set vdd    [dict get $spec vdd]
     set vcm    [dict get $spec vcm]
     set swing  [dict get $spec swing]
-    set source [dict get $spec vds_source]
-    set fold   [expr {$vdd - $source}]
 
     set currents [branch_currents $spec $tail_units $top_units]
     dict with currents {}
 
-    # Operating points at the quiescent output
+    # Bias nodes and operating points at the quiescent output
+    set r    [dict get $spec resistor]
+    set drop [expr {$cascode * $r}]
+    set bias [cascode_bias $tables $spec $cascode $drop]
+    set fold [dict get $bias fold]
+    set low  [dict get $bias low]
     set p1 [input_point $lvt $spec [expr {$input / $width}] $length $fold]
     set node [dict get $p1 tail]
     set p0 [cell_point $tables $spec tail [dict get $spec cells tail current] $node 0]
-    set p2 [cell_point $tables $spec top [dict get $spec cells top current] $source 0]
-    set p3 [cell_point $tables $spec pcascode $cascode [expr {$fold - $vcm}] $source]
-    set r_high [dict get $spec degeneration high]
-    set r_low  [dict get $spec degeneration low]
-    set drop   [expr {$cascode * $r_high}]
-    set p4 [cell_point $tables $spec ncascode $cascode [expr {$vcm - $source - $drop}] \
-        [expr {$source + $drop}]]
-    set p5 [cell_point $tables $spec bottom [dict get $spec cells bottom current] $source 0]
+    set p2 [cell_point $tables $spec top [dict get $spec cells top current] [expr {$vdd - $fold}] 0]
+    set p3 [dict get $bias p3]
+    set p4 [dict get $bias p4]
+    set p5 [cell_point $tables $spec bottom [dict get $spec cells bottom current] \
+        [expr {$low - $drop}] $drop]
 
     set m0 [device $p0 $tail]
     set m1 [device $p1 $input]
@@ -783,102 +1309,133 @@ proc gmid::evaluate {tables spec design} {
     set m3 [device $p3 $cascode]
     set m4 [device $p4 $cascode]
     set m5 [device $p5 $cascode]
-    # Feedback and load at high capacitance
-    set unit_high [dict get $spec unit_high]
-    set kappa [kappa $m1 $m2 $m3]
-    set miller [expr {[dict get $m1 gm] / ([dict get $m3 gm] + [dict get $m3 gmb])}]
-    set cin [expr {[dict get $m1 cgg] + [dict get $m1 cgd] * $miller}]
-    set cself [expr {[dict get $m3 cdd] + [dict get $m4 cdd]}]
-    set beta [beta_integrate $spec $unit_high $cin]
-    set load [load_integrate $spec $unit_high $beta $cself]
+    set gm1 [dict get $m1 gm]
+    set g3 [expr {[dict get $m3 gm] + [dict get $m3 gmb]}]
 
-    # Loop dynamics
-    set gmid1 [dict get $m1 gmid]
-    set wu [expr {$beta * $kappa * [dict get $m1 gm] / $load}]
-    set fold_cap [expr {[dict get $m1 cdd] + [dict get $m2 cdd] + [dict get $m3 css]}]
-    set wp2 [expr {([dict get $m3 gm] + [dict get $m3 gmb]) / $fold_cap}]
-    set margin [phase_margin $wu $wp2]
-    set x [slew_ratio [dict get $spec vod_step] $beta $gmid1]
-    set settle [expr {[settle_count $x [dict get $spec settle_ratio]] / $wu}]
-
-    # Gain across the output swing, cascodes at their own VDS
-    set gains {}
-    set vdsat3 {}
-    set vdsat4 {}
+    # Gain across the output swing. The cascode gates are held, so the
+    # nodes under the cascodes follow their VGS, which rises steeply once
+    # a cascode nears the triode region at its end of the swing.
+    set conductances {}
+    set margins {}
     set outputs [list [expr {$vcm - $swing}] $vcm [expr {$vcm + $swing}]]
     foreach output $outputs {
-        set q3 [cell_point $tables $spec pcascode $cascode [expr {$fold - $output}] $source]
-        set q4 [cell_point $tables $spec ncascode $cascode \
-            [expr {$output - $source - $drop}] [expr {$source + $drop}]]
+        lassign [cascode_node $tables $spec pcascode $cascode [dict get $bias vbpc] $output] upper q3
+        lassign [cascode_node $tables $spec ncascode $cascode [dict get $bias vbnc] $output] lower q4
+        set q2 [cell_point $tables $spec top [dict get $spec cells top current] [expr {$vdd - $upper}] 0]
+        set q5 [cell_point $tables $spec bottom [dict get $spec cells bottom current] \
+            [expr {$lower - $drop}] $drop]
+        set n2 [device $q2 $top]
         set n3 [device $q3 $cascode]
         set n4 [device $q4 $cascode]
-        set conductance [output_conductance $m1 $m2 $n3 $n4 [degenerated $m5 $r_high]]
-        lappend gains [decibel [expr {[kappa $m1 $m2 $n3] * [dict get $m1 gm] / $conductance}]]
-        lappend vdsat3 [dict get $q3 vdsat]
-        lappend vdsat4 [dict get $q4 vdsat]
+        set n5 [device $q5 $cascode]
+        lappend conductances [output_conductance $m1 $n2 $n3 $n4 [degenerated $n5 $r]]
+        lappend margins \
+            [expr {min($vdd - $upper - [dict get $q2 vdsat], $upper - $output - [dict get $q3 vdsat])}] \
+            [expr {min($lower - $drop - [dict get $q5 vdsat], $output - $lower - [dict get $q4 vdsat])}]
     }
-    set gain_db [tcl::mathfunc::min {*}$gains]
+    lassign $conductances g_low g_centre g_high
+    set kappa [kappa $m1 $m2 $m3]
+    set transconductance [expr {$kappa * $gm1}]
+    set gains [lmap conductance $conductances {decibel [expr {$transconductance / $conductance}]}]
+    set gain_centre [lindex $gains 1]
+    set gain_db [decibel [differential_gain $transconductance $g_high $g_low]]
 
-    # Room left in each stack at its squeezed end of the swing, as in
-    # "OTA for SC Circuits", section 15
-    set stacks [dict create \
-        pmos [expr {$vdd - [lindex $outputs end] - [dict get $p2 vdsat] - [lindex $vdsat3 end]}] \
-        nmos [expr {[lindex $outputs 0] - $drop - [dict get $p5 vdsat] - [lindex $vdsat4 0]}]]
+    # Least saturation margin in each stack at the end of the swing that
+    # squeezes it
+    set stacks [dict create pmos [lindex $margins 4] nmos [lindex $margins 1]]
 
-    # Noise at low capacitance with the same devices
-    set unit_low [dict get $spec unit_low]
+    # Feedback network at the corner's capacitance
+    set unit [dict get $spec unit]
+    set miller [expr {$gm1 / $g3}]
+    set cin [expr {[dict get $m1 cgg] + [dict get $m1 cgd] * $miller}]
+    set cself [expr {[dict get $m3 cdd] + [dict get $m4 cdd]}]
+    set beta [beta_integrate $spec $unit $cin]
+    set load [load_integrate $spec $unit $beta $cself]
+    set network [network $spec $cin $cself [dict get $tables switch]]
+
+    # Loops of both phases, with the fold node's pole
+    set fold_cap [expr {[dict get $m1 cdd] + [dict get $m2 cdd] + [dict get $m3 css]}]
+    set wp2 [expr {$g3 / $fold_cap}]
+    set integrate [loop $network 2 $transconductance $wp2 $g_centre]
+    set hold      [loop $network 1 $transconductance $wp2 $g_centre]
+    set fu [dict get $integrate fu]
+    set gmid1 [dict get $m1 gmid]
+
+    # Settling of every counted phase. When the tail outweighs the top
+    # units, the fold node on the slewing side first falls to the tail
+    # node at the difference of the two currents, and the top units then
+    # carry a little more than their quiescent current.
+    set collapse {}
+    set stretched ""
+    if {$tail > $top} {
+        set duration [expr {$fold_cap * ($fold - $node) / ($tail - $top)}]
+        set collapse [list $duration [expr {$top / $load}]]
+        set role [expr {[dict exists $tables unit_top] ? "unit_top" : "pmos"}]
+        set table [dict get $tables $role]
+        set l [dict get $spec cells top l]
+        set vgs [dict get $p2 vgs]
+        set stretched [expr {$top * [density_at_vgs $table $l [expr {$vdd - $node}] 0 $vgs]
+            / [density_at_vgs $table $l [expr {$vdd - $fold}] 0 $vgs]}]
+    }
+    set settling [settling $spec $network $beta $load [dict get $integrate tau] \
+        $currents $collapse $stretched]
+
+    # Noise at the noise corner's capacitance and resistance
+    set unit_low [dict get $spec unit_noise]
     set beta2_low [beta_integrate $spec $unit_low $cin]
     set beta1_low [beta_hold $spec $unit_low $cin]
     set load2_low [load_integrate $spec $unit_low $beta2_low $cself]
     set load1_low [load_hold $spec $unit_low $beta1_low $cself]
     set gamma1 [gamma_for $tables lvt $spec $length [dict get $p1 vds] $gmid1]
-    set gamma2 [gamma_for $tables pmos $spec [dict get $p2 l] $source [dict get $p2 gmid]]
+    set gamma2 [gamma_for $tables pmos $spec [dict get $p2 l] [dict get $p2 vds] [dict get $p2 gmid]]
     set gamma5 [degenerated_gamma \
-        [gamma_for $tables nmos $spec [dict get $p5 l] $source [dict get $p5 gmid]] \
-        $m5 $r_low]
+        [gamma_for $tables nmos $spec [dict get $p5 l] [dict get $p5 vds] [dict get $p5 gmid]] \
+        $m5 [dict get $spec resistor_noise]]
     set alpha [noise_factor $m1 $gamma1 $m2 $gamma2 $m5 $gamma5]
     set noise [noise_parts $spec $alpha $beta2_low $load2_low $beta1_low $load1_low $unit_low]
 
-    # Input common-mode room, tail at its own VDS
+    # Input common-mode room, tail at its own VDS, at the cold corner
     set room [expr {$node - [dict get $p0 vdsat]}]
     set room_cold ""
-    if {[dict exists $tables cold_lvt] && [dict exists $tables cold_nmos]} {
-        set cold [dict merge $tables [dict create \
-            lvt [dict get $tables cold_lvt] nmos [dict get $tables cold_nmos]]]
-        set c1 [input_point [dict get $cold lvt] $spec [dict get $p1 jd] $length $fold]
-        set c0 [cell_point $cold $spec tail [dict get $spec cells tail current] \
+    if {[dict exists $tables cold]} {
+        set cold [dict get $tables cold]
+        set local [at_corner $spec [dict get $spec cold]]
+        set c1 [input_point [dict get $cold lvt] $local [dict get $p1 jd] $length $fold]
+        set c0 [cell_point $cold $local tail [dict get $spec cells tail current] \
             [dict get $c1 tail] 0]
         set room_cold [expr {[dict get $c1 tail] - [dict get $c0 vdsat]}]
     }
 
     set result [dict create \
-        design $design currents $currents \
-        beta $beta beta_hold [beta_hold $spec $unit_high $cin] \
-        cin $cin cself $cself load $load kappa $kappa \
-        fu [expr {$wu / (2.0 * $pi)}] fu_required [required_fu $spec $beta $gmid1] \
-        fp2 [expr {$wp2 / (2.0 * $pi)}] phase_margin $margin \
-        x $x settle $settle slew [expr {$tail / $load}] \
-        gain_db $gain_db gains $gains loop_gain_db [expr {$gain_db + [decibel $beta]}] \
+        design $design currents $currents corner [dict get $spec at] \
+        beta $beta beta_hold [beta_hold $spec $unit $cin] \
+        cin $cin cself $cself load $load kappa $kappa network $network \
+        fu $fu fu_hold [dict get $hold fu] fu_required [required_fu $spec $beta $gmid1] \
+        tau [dict get $integrate tau] tau_hold [dict get $hold tau] \
+        fp2 [expr {$wp2 / (2.0 * $pi)}] phase_margin [dict get $integrate pm] \
+        phase_margin_hold [dict get $hold pm] \
+        settle [dict get $settling worst] phases [dict get $settling phases] \
+        slew [dict get $settling rate] collapse $collapse starved [expr {$tail > $top}] \
+        gain_db $gain_db gain_centre $gain_centre gains $gains \
+        loop_gain_db [expr {$gain_db + [decibel $beta]}] \
         stacks $stacks \
         alpha $alpha gammas [list $gamma1 $gamma2 $gamma5] noise $noise \
         beta_low $beta2_low load_low $load2_low \
         itail $tail i1 $input total $total \
         room $room room_cold $room_cold tail_node $node \
-        drop $drop \
-        bias [gate_voltages $spec $p0 $p2 $p3 $p4 $p5 $drop] \
+        fold_node $fold bottom_node $low drop $drop \
+        bias [gate_voltages $spec $p0 $p2 $p5 $bias $drop] \
         devices [dict create m0 $m0 m1 $m1 m2 $m2 m3 $m3 m4 $m4 m5 $m5]]
     dict set result checks [checks $spec $result]
     return $result
 }
 
-proc gmid::gate_voltages {spec p0 p2 p3 p4 p5 drop} {
-    set vdd    [dict get $spec vdd]
-    set source [dict get $spec vds_source]
+proc gmid::gate_voltages {spec p0 p2 p5 bias drop} {
     return [dict create \
         tail           [dict get $p0 vgs] \
-        top_source     [expr {$vdd - [dict get $p2 vgs]}] \
-        pmos_cascode   [expr {$vdd - $source - [dict get $p3 vgs]}] \
-        nmos_cascode   [expr {$drop + $source + [dict get $p4 vgs]}] \
+        top_source     [expr {[dict get $spec vdd] - [dict get $p2 vgs]}] \
+        pmos_cascode   [dict get $bias vbpc] \
+        nmos_cascode   [dict get $bias vbnc] \
         bottom_source  [expr {$drop + [dict get $p5 vgs]}]]
 }
 
@@ -893,7 +1450,7 @@ proc gmid::checks {spec result} {
     # name            value                                 limit                          sense
     set rows [list \
         settle        [dict get $result settle]             [dict get $spec settle_time]   max \
-        ugf           [dict get $result fu]                 [dict get $result fu_required] min \
+        ugf           [dict get $result fu]                 [dict get $spec fu_min]        min \
         pole_ratio    $pole_ratio                           [dict get $spec pole_ratio]    min \
         phase_margin  [dict get $result phase_margin]       [dict get $spec pm_min]        min \
         gain_db       [dict get $result gain_db]            [dict get $spec gain_min_db]   min \
@@ -928,7 +1485,7 @@ proc gmid::failures {result} {
 # ----------------------------------------------------------------------
 
 # Designs rank by the number of failed checks, then by the summed
-# relative excess over the failed limits, then by tail current, OTA
+# relative excess over the failed limits, then by OTA current, tail
 # current and noise.
 proc gmid::rank {result} {
     set count 0
@@ -940,7 +1497,7 @@ proc gmid::rank {result} {
             set excess [expr {$excess + abs($value - $limit) / abs($limit)}]
         }
     }
-    return [list $count $excess [dict get $result itail] [dict get $result total] \
+    return [list $count $excess [dict get $result total] [dict get $result itail] \
         [dict get $result noise total]]
 }
 
@@ -956,12 +1513,15 @@ proc gmid::better {rank other} {
     return 0
 }
 
+# Tail units come in pairs, so that the cascode current is a whole number
+# of bottom units. Every side keeps at least one bottom unit.
 proc gmid::search {tables spec} {
     set best ""
     set count 0
     set skipped 0
-    for {set n 1} {$n <= [dict get $spec tail_units_max]} {incr n} {
-        for {set p $n} {$p <= [dict get $spec top_units_max]} {incr p} {
+    lassign [dict get $spec tail_units] first last
+    for {set n $first} {$n <= $last} {incr n 2} {
+        for {set p [expr {$n / 2 + 1}]} {$p <= [dict get $spec top_units_max]} {incr p} {
             foreach width [dict get $spec input_widths] {
                 foreach length [dict get $spec input_lengths] {
                     set design [dict create tail_units $n top_units $p \
@@ -986,25 +1546,53 @@ proc gmid::search {tables spec} {
     return [dict create best $best count $count skipped $skipped]
 }
 
-# Gate voltages of a sized design at another corner, same currents.
-proc gmid::bias_at {tables spec result} {
-    set vcm    [dict get $spec vcm]
-    set source [dict get $spec vds_source]
-    set fold   [expr {[dict get $spec vdd] - $source}]
-    set currents [dict get $result currents]
-    set density [expr {[dict get $result i1] / [dict get $result design width]}]
-    set p1 [input_point [dict get $tables lvt] $spec $density \
-        [dict get $result design length] $fold]
-    set p0 [cell_point $tables $spec tail [dict get $spec cells tail current] \
-        [dict get $p1 tail] 0]
-    set p2 [cell_point $tables $spec top [dict get $spec cells top current] $source 0]
-    set p3 [cell_point $tables $spec pcascode [dict get $currents cascode] \
-        [expr {$fold - $vcm}] $source]
-    set drop [dict get $result drop]
-    set p4 [cell_point $tables $spec ncascode [dict get $currents cascode] \
-        [expr {$vcm - $source - $drop}] [expr {$source + $drop}]]
-    set p5 [cell_point $tables $spec bottom [dict get $spec cells bottom current] $source 0]
-    return [gate_voltages $spec $p0 $p2 $p3 $p4 $p5 $drop]
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+# Unit counts and input pair of an OTA netlist, found by device and
+# geometry: every tail unit, the top and bottom units of both sides, and
+# the first input device.
+proc gmid::netlist_design {spec file} {
+    set text [read_text $file "netlist"]
+    set counts [dict create tail 0 top 0 bottom 0]
+    set width ""
+    foreach line [split $text \n] {
+        if {![regexp {^\s*x\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(\S+)\s+(.*)$} $line - device rest]} {
+            continue
+        }
+        set size [dict create nf 1]
+        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $rest] {
+            dict set size $key $value
+        }
+        if {![dict exists $size w] || ![dict exists $size l]} {
+            continue
+        }
+        if {$device eq [model lvt] && $width eq ""} {
+            set width [dict get $size w]
+            set length [dict get $size l]
+            continue
+        }
+        dict for {role count} $counts {
+            set cell [dict get $spec cells $role]
+            if {$device eq [model [dict get $cell kind]]
+                    && abs([dict get $size w] - [dict get $cell w]) < 1e-6
+                    && abs([dict get $size l] - [dict get $cell l]) < 1e-6} {
+                dict incr counts $role
+            }
+        }
+    }
+    if {$width eq "" || [dict get $counts tail] == 0 || [dict get $counts top] % 2} {
+        error "netlist $file holds no OTA of the specification's units"
+    }
+    set design [dict create tail_units [dict get $counts tail] \
+        top_units [expr {[dict get $counts top] / 2}] width $width length $length]
+    set currents [branch_currents $spec [dict get $design tail_units] [dict get $design top_units]]
+    if {[dict get $currents bottom_units] * 2 != [dict get $counts bottom]} {
+        error "netlist $file holds [dict get $counts bottom] bottom units, the\
+            currents need [expr {2 * [dict get $currents bottom_units]}]"
+    }
+    return $design
 }
 
 # ----------------------------------------------------------------------
@@ -1019,9 +1607,9 @@ proc gmid::report {spec result {extra {}}} {
     set design   [dict get $result design]
     set noise    [dict get $result noise]
 
-    set sizing "[dict get $spec corner] [dict get $spec celsius] C"
-    lappend lines [format "OTA sizing at %s, vdd %.2f V, MIM unit %.0f fF" \
-        $sizing [dict get $spec vdd] [expr {[dict get $spec unit_high] * 1e15}]]
+    lappend lines [format "OTA sizing at %s (%s, %.2f V, %g C), MIM unit %.1f fF, noise at %s" \
+        [dict get $spec at] [dict get $spec process] [dict get $spec vdd] \
+        [dict get $spec celsius] [expr {[dict get $spec unit] * 1e15}] [dict get $spec noise_at]]
     lappend lines [format "Units: N = %d tail, P = %d top per side, %d bottom per side" \
         [dict get $design tail_units] [dict get $design top_units] \
         [dict get $currents bottom_units]]
@@ -1056,9 +1644,10 @@ proc gmid::report {spec result {extra {}}} {
             [dict get $item gmid] [dict get $item vdsat] [dict get $item vgs]]
     }
     set degeneration [dict get $spec degeneration]
-    lappend lines [format "  %-14s %-4s %-14s %5d %7.2f %6.2f      %.2f kohm at high R, %.2f at low R, %.0f mV" \
-        degeneration R5 res_high_po 1 [dict get $degeneration w] [dict get $degeneration l] [expr {[dict get $degeneration high] * 1e-3}] \
-        [expr {[dict get $degeneration low] * 1e-3}] [expr {[dict get $result drop] * 1e3}]]
+    lappend lines [format "  %-14s %-4s %-14s %5d %7.2f %6.2f      %.2f kohm in series, %.2f for noise, %.0f mV" \
+        degeneration R5 res_high_po [dict get $degeneration count] [dict get $degeneration w] \
+        [dict get $degeneration l] [expr {[dict get $spec resistor] * 1e-3}] \
+        [expr {[dict get $spec resistor_noise] * 1e-3}] [expr {[dict get $result drop] * 1e3}]]
     lappend lines ""
 
     if {[catch {continuous_tail $spec $result} continuous]} {
@@ -1069,21 +1658,27 @@ proc gmid::report {spec result {extra {}}} {
     set fu [dict get $result fu]
     set fp2 [dict get $result fp2]
     lassign [dict get $result gains] gain_low gain_mid gain_high
-    lappend lines "Figures at high capacitance"
+    set ron [dict get $result network ron]
+    set slewing [expr {[dict get $result starved] ? "starved, twice the cascode current" : "the tail"}]
+    lappend lines "Figures at [dict get $spec at]"
     foreach {label value} [list \
         "beta2, integrating"      [format %.4f [dict get $result beta]] \
         "beta1, holding"          [format %.4f [dict get $result beta_hold]] \
         "Cin"                     [format "%.1f fF" [expr {[dict get $result cin] * 1e15}]] \
         "CLtot"                   [format "%.3f pF" [expr {[dict get $result load] * 1e12}]] \
+        "switch on-resistance"    [format "%.2f kohm" [expr {$ron * 1e-3}]] \
         "kappa"                   [format %.3f [dict get $result kappa]] \
-        "UGF"                     [format "%.2f MHz" [expr {$fu * 1e-6}]] \
+        "UGF, ph2"                [format "%.2f MHz" [expr {$fu * 1e-6}]] \
+        "UGF, ph1"                [format "%.2f MHz" [expr {[dict get $result fu_hold] * 1e-6}]] \
+        "closed-loop tau, ph2"    [format "%.1f ns" [expr {[dict get $result tau] * 1e9}]] \
         "non-dominant pole"       [format "%.1f MHz (%.1f x UGF)" [expr {$fp2 * 1e-6}] [expr {$fp2 / $fu}]] \
-        "phase margin"            [format "%.1f deg" [dict get $result phase_margin]] \
-        "slew rate"               [format "%.2f V/us" [expr {[dict get $result slew] * 1e-6}]] \
-        "slewing ratio X"         [format %.2f [dict get $result x]] \
-        "settling"                [format "%.1f ns" [expr {[dict get $result settle] * 1e9}]] \
-        "OTA gain, swing ends"    [format "%.1f dB (low %.1f, centre %.1f, high %.1f)" [dict get $result gain_db] $gain_low $gain_mid $gain_high] \
+        "phase margin, ph2"       [format "%.1f deg" [dict get $result phase_margin]] \
+        "slew rate"               [format "%.2f V/us (%s)" [expr {[dict get $result slew] * 1e-6}] $slewing] \
+        "settling"                [format "%.1f ns (%s)" [expr {[dict get $result settle] * 1e9}] \
+                                      [join [lmap phase [dict get $result phases] {format %.0f [expr {[lindex $phase 2] * 1e9}]}] ", "]] \
+        "OTA gain, swing ends"    [format "%.1f dB differential (a side low %.1f, centre %.1f, high %.1f)" [dict get $result gain_db] $gain_low $gain_mid $gain_high] \
         "DC loop gain"            [format "%.1f dB" [dict get $result loop_gain_db]] \
+        "fold, bottom node"       [format "%.3f V, %.3f V" [dict get $result fold_node] [dict get $result bottom_node]] \
         "tail node"               [format "%.3f V" [dict get $result tail_node]] \
         "tail current"            [format "%.2f uA" [expr {[dict get $result itail] * 1e6}]] \
         "continuous tail"         $continuous \
@@ -1093,7 +1688,7 @@ proc gmid::report {spec result {extra {}}} {
     lappend lines ""
 
     lassign [dict get $result gammas] gamma1 gamma2 gamma5
-    lappend lines "Noise at [dict get $spec celsius] C and low capacitance (uV rms)"
+    lappend lines "Noise at [dict get $spec noise_at] (uV rms)"
     lappend lines [format "  %-24s %.2f (gamma M1 %.2f, M2 %.2f, M5 %.2f degenerated)" \
         alpha [dict get $result alpha] $gamma1 $gamma2 $gamma5]
     foreach {label key} {
@@ -1110,9 +1705,9 @@ proc gmid::report {spec result {extra {}}} {
 
     lappend lines "Gate voltages at the operating point (V)"
     set corners [list [dict get $result bias]]
-    set header [format "  %-16s %9s" bias $sizing]
-    dict for {name bias} $extra {
-        lappend corners $bias
+    set header [format "  %-16s %9s" bias [dict get $spec at]]
+    dict for {name other} $extra {
+        lappend corners [dict get $other bias]
         append header [format " %9s" $name]
     }
     lappend lines $header
@@ -1128,7 +1723,7 @@ proc gmid::report {spec result {extra {}}} {
     }
     lappend lines ""
 
-    lappend lines "Checks (input room at -40 C, noise at low capacitance)"
+    lappend lines "Checks (input room at [dict get $spec cold], noise at [dict get $spec noise_at])"
     lappend lines [format "  %-14s %14s %11s  %s" check value limit result]
     # name          scale  unit
     set units {
@@ -1149,6 +1744,34 @@ proc gmid::report {spec result {extra {}}} {
         lappend lines [format "  %-14s %10.3f %-3s %2s %8.3f  %s" $name \
             [expr {$value * $scale}] $unit $bound [expr {$limit * $scale}] \
             [expr {$pass ? "pass" : "FAIL"}]]
+    }
+    return [join $lines \n]
+}
+
+# Figures of one design at several corners, a column each
+proc gmid::figure_table {results} {
+    set lines {}
+    set header [format "  %-28s" figure]
+    dict for {name result} $results {
+        append header [format " %9s" $name]
+    }
+    lappend lines $header
+    # label                         key                   scale
+    foreach {label key scale} {
+        "OTA current (uA)"           total                 1e6
+        "OTA gain, swing ends (dB)"  gain_db               1
+        "OTA gain, centre (dB)"      gain_centre           1
+        "Loop UGF, ph2 (MHz)"        fu                    1e-6
+        "Loop UGF, ph1 (MHz)"        fu_hold               1e-6
+        "Phase margin, ph2 (deg)"    phase_margin          1
+        "Settling (ns)"              settle                1e9
+        "Noise (uV rms)"             {noise total}         1e6
+    } {
+        set line [format "  %-28s" $label]
+        dict for {name result} $results {
+            append line [format " %9.2f" [expr {[dict get $result {*}$key] * $scale}]]
+        }
+        lappend lines $line
     }
     return [join $lines \n]
 }

@@ -2,7 +2,9 @@
 # luts.tcl  build the gm/ID tables for every corner
 # ----------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] sweep.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here sweep.tcl]
+source [file join $here gmid.tcl]
 
 if {[llength $argv] < 1} {
     puts stderr "usage: tclsh luts.tcl OUTPUT_DIRECTORY ?CORNER ...?"
@@ -11,10 +13,13 @@ if {[llength $argv] < 1} {
 set directory [lindex $argv 0]
 set names [lrange $argv 1 end]
 if {[llength $names] == 0} {
-    foreach {name corner temperature noise} $sweep::corners {
+    foreach {name corner temperature supply noise} $sweep::corners {
         lappend names $name
     }
 }
+
+# Unit devices of the sizing specification
+set sweep::units [gmid::unit_geometries [gmid::default_spec]]
 
 file mkdir $directory
 foreach name $names {

@@ -6,6 +6,8 @@ namespace eval sweep {
     variable kit [file join \
         [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
         sky130A libs.tech combined sky130.lib.spice]
+    variable switch [file join [file dirname [file dirname [file normalize [info script]]]] \
+        cells tgate.spice]
     variable width 5
 
     # device        polarity  lengths (um)
@@ -14,7 +16,9 @@ namespace eval sweep {
         nfet_01v8      n  {0.15 0.25 0.5 1 2 4 8}
         pfet_01v8      p  {0.15 0.25 0.5 1 2 4}
     }
-    variable vds_grid {0.2 0.4 0.6 1.0}
+    # Cascodes at the swing ends can sit below 0.1 V and the bias diodes
+    # near 1.4 V, so the grid is dense at low VDS and reaches 1.5 V.
+    variable vds_grid {0.05 0.075 0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.7 1.0 1.5}
     variable vsb_grid {0 0.2 0.4 0.6}
     variable vgs_step 0.01
     variable vgs_stop 1.8
@@ -25,11 +29,18 @@ namespace eval sweep {
     variable noise_vgs  {0.25 1.5 0.05}
     variable noise_freq 1e9
 
-    # name     corner  temperature  noise
+    # Unit devices swept at their own width, each {device w l}. The kit's
+    # bins move the VGS of a narrow device by 20 to 60 mV from that of a
+    # 5 um device at the same current density. luts.tcl fills the list
+    # from the sizing specification.
+    variable units {}
+
+    # name     corner  temperature  supply  noise
     variable corners {
-        ss_85   ss   85  1
-        tt_27   tt   27  0
-        ss_m40  ss  -40  0
+        ss_85   ss   85  1.62  1
+        tt_27   tt   27  1.80  1
+        ss_m40  ss  -40  1.62  1
+        tt_85   tt   85  1.80  1
     }
 
     variable raw_params {
@@ -47,12 +58,27 @@ proc sweep::fmt {value} {
     return [string map {. p - m} [format %g $value]]
 }
 
-proc sweep::instance_name {device l vds vsb} {
-    return "x[string map {_ {}} $device]_l[fmt $l]_d[fmt $vds]_b[fmt $vsb]"
+proc sweep::instance_name {device l vds vsb {w ""}} {
+    set size [expr {$w eq "" ? "" : "_w[fmt $w]"}]
+    return "x[string map {_ {}} $device]${size}_l[fmt $l]_d[fmt $vds]_b[fmt $vsb]"
 }
 
-proc sweep::model_path {device l vds vsb} {
-    return "m.[instance_name $device $l $vds $vsb].msky130_fd_pr__$device"
+proc sweep::model_path {device l vds vsb {w ""}} {
+    return "m.[instance_name $device $l $vds $vsb $w].msky130_fd_pr__$device"
+}
+
+proc sweep::unit_name {device w l} {
+    return "${device}_w[fmt $w]_l[fmt $l]"
+}
+
+proc sweep::polarity {device} {
+    variable devices
+    foreach {name polarity lengths} $devices {
+        if {$name eq $device} {
+            return $polarity
+        }
+    }
+    error "unknown device $device"
 }
 
 proc sweep::noise_name {device l vds} {
@@ -73,21 +99,26 @@ proc sweep::noise_points {} {
 # Deck
 # ----------------------------------------------------------------------
 
-proc sweep::deck {corner temperature raw_file} {
+proc sweep::junctions {width} {
+    set area      [format %.4g [expr {$width * 0.29}]]
+    set perimeter [format %.4g [expr {2 * ($width + 0.29)}]]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+proc sweep::deck {corner temperature raw_file {supply 1.8}} {
     variable kit
+    variable switch
     variable width
     variable devices
+    variable units
     variable vds_grid
     variable vsb_grid
     variable vgs_step
     variable vgs_stop
     variable raw_params
 
-    set area      [format %.4g [expr {$width * 0.29}]]
-    set perimeter [format %.4g [expr {2 * ($width + 0.29)}]]
-
     set lines [list "* gm/ID characterization, corner $corner, $temperature C"]
-    lappend lines ".lib $kit $corner" ".temp $temperature" ""
+    lappend lines ".lib $kit $corner" ".temp $temperature" ".include $switch" ""
 
     lappend lines "* gate drive" "vgn gn 0 0 ac 1" "egp gp 0 gn 0 -1" ""
     lappend lines "* drain and body bias"
@@ -103,25 +134,37 @@ proc sweep::deck {corner temperature raw_file} {
 
     lappend lines "* devices under test"
     set saves {}
+    set sizes {}
     foreach {device polarity lengths} $devices {
         foreach l $lengths {
-            foreach vds $vds_grid {
-                foreach vsb $vsb_grid {
-                    set name [instance_name $device $l $vds $vsb]
-                    lappend lines [format "%s d%s[fmt $vds] g%s 0 b%s[fmt $vsb]\
-                        sky130_fd_pr__%s w=%g l=%g nf=1\
-                        ad=%s as=%s pd=%s ps=%s" \
-                        $name $polarity $polarity $polarity $device \
-                        $width $l $area $area $perimeter $perimeter]
-                    set path [model_path $device $l $vds $vsb]
-                    foreach param $raw_params {
-                        lappend saves "@$path\[$param\]"
-                    }
+            lappend sizes $device $polarity $l $width ""
+        }
+    }
+    foreach {device w l} $units {
+        lappend sizes $device [polarity $device] $l $w $w
+    }
+    foreach {device polarity l w size} $sizes {
+        foreach vds $vds_grid {
+            foreach vsb $vsb_grid {
+                set name [instance_name $device $l $vds $vsb $size]
+                lappend lines [format "%s d%s[fmt $vds] g%s 0 b%s[fmt $vsb]\
+                    sky130_fd_pr__%s w=%g l=%g nf=1 %s" \
+                    $name $polarity $polarity $polarity $device $w $l [junctions $w]]
+                set path [model_path $device $l $vds $vsb $size]
+                foreach param $raw_params {
+                    lappend saves "@$path\[$param\]"
                 }
             }
         }
     }
     lappend lines ""
+
+    # The switch sits at half the supply with 1 mV across it, so its
+    # current gives the on-resistance of the filter's switches at vcm.
+    lappend lines "* switch at half the supply" "vswe swe 0 $supply" \
+        "vswa swa 0 [expr {$supply / 2.0}]" "vswb swb 0 [expr {$supply / 2.0 + 1e-3}]" \
+        "xswitch swa swb swe 0 swe 0 tgate" ""
+    lappend saves "vswb#branch"
 
     lappend lines ".control" "set num_threads=1"
     while {[llength $saves] > 0} {
@@ -144,9 +187,6 @@ proc sweep::noise_deck {corner temperature} {
     variable noise_vds
     variable noise_freq
 
-    set area      [format %.4g [expr {$width * 0.29}]]
-    set perimeter [format %.4g [expr {2 * ($width + 0.29)}]]
-
     set lines [list "* thermal noise characterization, corner $corner, $temperature C"]
     lappend lines ".lib $kit $corner" ".temp $temperature" ""
     lappend lines "* gate drive" "vgn gn 0 0 ac 1" "egp gp 0 gn 0 -1" ""
@@ -166,10 +206,8 @@ proc sweep::noise_deck {corner temperature} {
             foreach l $lengths {
                 set name [noise_name $device $l $vds]
                 lappend lines [format "%s oz%s[fmt $vds] g%s 0 0\
-                    sky130_fd_pr__%s w=%g l=%g nf=1\
-                    ad=%s as=%s pd=%s ps=%s" \
-                    $name $polarity $polarity $device \
-                    $width $l $area $area $perimeter $perimeter]
+                    sky130_fd_pr__%s w=%g l=%g nf=1 %s" \
+                    $name $polarity $polarity $device $width $l [junctions $width]]
                 foreach param {gm id} {
                     lappend probes "@m.$name.msky130_fd_pr__$device\[$param\]"
                 }
@@ -229,7 +267,7 @@ proc sweep::read_raw {raw_file} {
 # Fold the raw BSIM4 outputs into magnitudes per micrometre of width. The
 # intrinsic capacitances exclude overlap and junction parts, which are
 # added here, and cgs, cgd are transcapacitances of opposite sign.
-proc sweep::table_rows {header data device lengths} {
+proc sweep::table_rows {header data device lengths {size ""}} {
     variable width
     variable vds_grid
     variable vsb_grid
@@ -248,7 +286,7 @@ proc sweep::table_rows {header data device lengths} {
     foreach l $lengths {
         foreach vds $vds_grid {
             foreach vsb $vsb_grid {
-                set path [model_path $device $l $vds $vsb]
+                set path [model_path $device $l $vds $vsb $size]
                 set where {}
                 foreach param $raw_params {
                     set key "@$path\[$param\]"
@@ -268,9 +306,10 @@ proc sweep::table_rows {header data device lengths} {
                     set cdd [expr {$raw(cdd) + $raw(cgdo) + $raw(capbd)}]
                     set css [expr {$raw(css) + $raw(cgso) + $raw(capbs)}]
                     set row [list $l $vds $vsb $vgs]
+                    set scale [expr {$size eq "" ? $width : $size}]
                     foreach value [list $raw(id) $raw(gm) $raw(gmbs) $raw(gds) \
                             $cgg $cgs $cgd $cdd $css] {
-                        lappend row [format %.6e [expr {abs($value) / $width}]]
+                        lappend row [format %.6e [expr {abs($value) / $scale}]]
                     }
                     lappend row [format %.5f [expr {abs($raw(vth))}]]
                     lappend row [format %.5f [expr {abs($raw(vdsat))}]]
@@ -295,16 +334,33 @@ proc sweep::write_tsv {file comments columns rows} {
     close $channel
 }
 
-proc sweep::write_table {file device corner temperature rows} {
+proc sweep::write_table {file device corner temperature rows {size ""}} {
     variable columns
     variable width
     write_tsv $file [list "device sky130_fd_pr__$device" "corner $corner" \
-        "temperature $temperature" "width $width" \
+        "temperature $temperature" "width [expr {$size eq "" ? $width : $size}]" \
         "units V and um, all other columns per um of width"] $columns $rows
 }
 
 proc sweep::table_file {directory device corner_name} {
     return [file join $directory $device.$corner_name.tsv]
+}
+
+proc sweep::switch_file {directory corner_name} {
+    return [file join $directory tgate.$corner_name.tsv]
+}
+
+# On-resistance of the switch from the current through its 1 mV
+proc sweep::switch_resistance {header data} {
+    set position [lsearch -exact $header "vswb#branch"]
+    if {$position < 0} {
+        error "sweep data lacks the switch current"
+    }
+    set current [expr {abs([lindex $data 0 $position])}]
+    if {$current <= 0} {
+        error "the switch carries no current"
+    }
+    return [expr {1e-3 / $current}]
 }
 
 # ----------------------------------------------------------------------
@@ -315,8 +371,11 @@ proc sweep::run_corner {directory corner_name} {
     variable corners
     variable devices
 
+    variable units
+    variable switch
+
     set found 0
-    foreach {name corner temperature noise} $corners {
+    foreach {name corner temperature supply noise} $corners {
         if {$name eq $corner_name} {
             set found 1
             break
@@ -329,13 +388,22 @@ proc sweep::run_corner {directory corner_name} {
     set directory [file normalize $directory]
     set raw_file [file join $directory sweep.$corner_name.raw]
     file delete $raw_file
-    simulate $directory sweep.$corner_name [deck $corner $temperature $raw_file]
+    simulate $directory sweep.$corner_name [deck $corner $temperature $raw_file $supply]
     lassign [read_raw $raw_file] header data
     foreach {device polarity lengths} $devices {
         set rows [table_rows $header $data $device $lengths]
         write_table [table_file $directory $device $corner_name] \
             $device $corner $temperature $rows
     }
+    foreach {device w l} $units {
+        set rows [table_rows $header $data $device [list $l] $w]
+        write_table [table_file $directory [unit_name $device $w $l] $corner_name] \
+            $device $corner $temperature $rows $w
+    }
+    write_tsv [switch_file $directory $corner_name] \
+        [list "switch [file tail $switch] at half the supply" "corner $corner" \
+            "temperature $temperature"] {vdd ron} \
+        [list [list $supply [format %.2f [switch_resistance $header $data]]]]
     file delete $raw_file
 
     if {$noise} {

@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # beta = (Cf - r (CL + Cf)) / (Cf + Cs + Cp - r Cf).
 proc closed_form_beta {spec ft} {
     set pi 3.14159265358979
-    set unit [dict get $spec unit_high]
+    set unit [dict get $spec unit]
     set cf [expr {37 * $unit}]
     set cs [expr {20 * $unit}]
     set cp [dict get $spec cpar]
@@ -31,7 +31,7 @@ test beta-1.1 {iteration meets the closed form to 1e-4} {
 } 1
 
 test beta-1.2 {the input capacitance pulls beta well below its maximum} {
-    set maximum [gmid::beta_integrate $spec [dict get $spec unit_high] 0]
+    set maximum [gmid::beta_integrate $spec [dict get $spec unit] 0]
     expr {$maximum - [dict get [solve $spec 1e8] beta] > 0.01}
 } 1
 
@@ -41,7 +41,7 @@ test beta-1.3 {a faster device moves beta as the closed form does} {
 
 test beta-1.4 {assumed and computed beta agree at the solution} {
     set solution [solve $spec 1e8]
-    near [gmid::beta_integrate $spec [dict get $spec unit_high] [dict get $solution cin]] \
+    near [gmid::beta_integrate $spec [dict get $spec unit] [dict get $solution cin]] \
         [dict get $solution beta] 1e-9
 } 1
 
@@ -50,7 +50,7 @@ test beta-1.5 {the input pair current sets the required UGF} {
     set solution [solve $spec 1e8]
     set gm [expr {22.0 * [dict get $solution current]}]
     near [expr {[dict get $solution beta] * $gm / [dict get $solution load]}] \
-        [expr {log(3000) / 330e-9}] 1.0
+        [expr {log(3000) / 360e-9}] 1.0
 } 1
 
 test beta-1.6 {no solution exists when Cin outgrows the feedback capacitor} -body {

@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set spec [synthetic_spec {vod_step 0.01 fu_min 0}]
-set design {tail_units 5 top_units 5 width 24 length 1}
+set design {tail_units 20 top_units 20 width 24 length 1}
 
 proc evaluate_with {nmos_options pmos_options {design ""}} {
     if {$design eq ""} {
@@ -14,7 +14,8 @@ proc evaluate_with {nmos_options pmos_options {design ""}} {
     set flat [gmid::load_table [synthetic_table flat.tsv gdsid {0.01 0.01}]]
     set nmos [gmid::load_table [synthetic_table nmos.tsv {*}$nmos_options]]
     set pmos [gmid::load_table [synthetic_table pmos.tsv {*}$pmos_options]]
-    return [gmid::evaluate [dict create lvt $flat nmos $nmos pmos $pmos] $::spec $design]
+    return [gmid::evaluate [dict create lvt $flat nmos $nmos pmos $pmos switch 1000] \
+        $::spec $design]
 }
 
 proc lowest {values} {
@@ -36,7 +37,7 @@ set plain {gdsid {0.01 0.01}}
 # ----------------------------------------------------------------------
 
 test evaluate-1.1 {device widths and currents follow the unit counts} {
-    set devices [dict get [evaluate_with $plain $plain {tail_units 3 top_units 4 width 18 length 1}] devices]
+    set devices [dict get [evaluate_with $plain $plain {tail_units 12 top_units 16 width 18 length 1}] devices]
     set widths {}
     set currents {}
     foreach name {m0 m1 m2 m3 m4 m5} {
@@ -48,10 +49,11 @@ test evaluate-1.1 {device widths and currents follow the unit counts} {
 
 test evaluate-1.2 {beta follows the input capacitance of the evaluated pair} {
     # Cgd is zero, so Cin is the pair's Cgg, and beta2 = 37 u / (57 u + Cp + Cin)
+    # with the 63.71 fF unit of the sizing corner
     set result [evaluate_with $plain $plain]
     set cgg [dict get $result devices m1 cgg]
     list [expr {$cgg > 50e-15}] [near [dict get $result cin] $cgg 1e-21] \
-        [near [dict get $result beta] [expr {2368e-15 / (3678e-15 + $cgg)}] 1e-12]
+        [near [dict get $result beta] [expr {2357.27e-15 / (3661.47e-15 + $cgg)}] 1e-12]
 } {1 1 1}
 
 # ----------------------------------------------------------------------
@@ -60,59 +62,84 @@ test evaluate-1.2 {beta follows the input capacitance of the evaluated pair} {
 
 test evaluate-2.1 {a leaky NMOS cascode sets the gain at the low end} {
     set result [evaluate_with {gdsid {0.5 0.01}} $plain]
-    list [lowest [dict get $result gains]] \
-        [expr {[dict get $result gain_db] == [lindex [dict get $result gains] 0]}]
-} {0 1}
+    lowest [dict get $result gains]
+} 0
 
 test evaluate-2.2 {a leaky PMOS cascode sets the gain at the high end} {
     set result [evaluate_with $plain {gdsid {0.5 0.01}}]
-    list [lowest [dict get $result gains]] \
-        [expr {[dict get $result gain_db] == [lindex [dict get $result gains] 2]}]
-} {2 1}
+    lowest [dict get $result gains]
+} 2
 
-test evaluate-2.3 {the NMOS stack sets the swing when its Vdsat is larger} {
+test evaluate-2.3 {the swing-end gain is the harmonic mean of the two sides} {
+    # The CMFB holds the common mode, so 2 gm / (G_low + G_high): in linear
+    # gains, 2 / (1 / A_low + 1 / A_high)
+    set result [evaluate_with {gdsid {0.5 0.01}} $plain]
+    lassign [dict get $result gains] low - high
+    set mean [expr {2.0 / (10 ** (-$low / 20.0) + 10 ** (-$high / 20.0))}]
+    list [near [dict get $result gain_db] [gmid::decibel $mean] 1e-9] \
+        [expr {[dict get $result gain_db] > $low + 2.0}]
+} {1 1}
+
+test evaluate-2.4 {the NMOS stack sets the swing when its Vdsat is larger} {
     set result [evaluate_with {vdsat {0.2 0.2} gdsid {0.01 0.01}} {vdsat {0.1 0.1} gdsid {0.01 0.01}}]
-    # 0.41 V of room less 0.2 V twice, against 0.41 V less 0.1 V twice
-    list [near [dict get $result stacks nmos] 0.01 1e-9] \
-        [near [dict get $result stacks pmos] 0.21 1e-9] \
-        [near [check_value $result swing] 0.01 1e-9]
+    # Centred bias: 0.41 V of room less 0.2 V twice, against 0.41 V less
+    # 0.1 V twice, split between the source and the cascode
+    list [near [dict get $result stacks nmos] 0.005 1e-5] \
+        [near [dict get $result stacks pmos] 0.105 1e-5] \
+        [near [check_value $result swing] 0.005 1e-5]
 } {1 1 1}
 
-test evaluate-2.4 {the PMOS stack sets the swing when its Vdsat is larger} {
+test evaluate-2.5 {the PMOS stack sets the swing when its Vdsat is larger} {
     set result [evaluate_with {vdsat {0.1 0.1} gdsid {0.01 0.01}} {vdsat {0.2 0.2} gdsid {0.01 0.01}}]
-    list [near [dict get $result stacks pmos] 0.01 1e-9] \
-        [near [check_value $result swing] 0.01 1e-9]
+    list [near [dict get $result stacks pmos] 0.005 1e-5] \
+        [near [check_value $result swing] 0.005 1e-5]
 } {1 1}
 
-test evaluate-2.5 {cascode Vdsat is taken at the squeezed end of the swing} {
-    # Vdsat falls from 0.3 V at VDS 0 to 0.1 V at VDS 2, the cascode VDS is
-    # 0.21 V there and the source VDS 0.2 V
+test evaluate-2.6 {Vdsat is taken at each device's own VDS at the squeezed end} {
+    # Vdsat falls from 0.3 V at VDS 0 to 0.1 V at VDS 2, so the centred
+    # stack settles at 0.205 V a device, each 0.0745 V short of Vdsat
     set falling {vdsat {0.3 0.1} gdsid {0.01 0.01}}
     set result [evaluate_with $falling $falling]
-    set expected [expr {0.41 - (0.3 - 0.02) - (0.3 - 0.021)}]
-    list [near [dict get $result stacks pmos] $expected 1e-9] \
-        [near [dict get $result stacks nmos] $expected 1e-9]
+    list [near [dict get $result stacks pmos] -0.0745 1e-6] \
+        [near [dict get $result stacks nmos] -0.0745 1e-6]
 } {1 1}
 
-test evaluate-2.6 {the degeneration drop comes out of the NMOS stack} {
+test evaluate-2.7 {the degeneration drop comes out of the NMOS stack} {
     set saved $::spec
-    dict set ::spec degeneration high 1e4
+    dict set ::spec resistor 1e4
     set result [evaluate_with {vdsat {0.1 0.1} gdsid {0.01 0.01}} {vdsat {0.1 0.1} gdsid {0.01 0.01}}]
     set ::spec $saved
     # the 5 uA cascode current drops 50 mV on 10 kohm
     list [near [dict get $result drop] 0.05 1e-9] \
-        [near [dict get $result stacks nmos] [expr {0.41 - 0.2 - 0.05}] 1e-9] \
-        [near [dict get $result stacks pmos] 0.21 1e-9]
+        [near [dict get $result stacks nmos] [expr {(0.41 - 0.2 - 0.05) / 2}] 1e-5] \
+        [near [dict get $result stacks pmos] 0.105 1e-5]
 } {1 1 1}
+
+test evaluate-2.8 {held diode gates place the nodes one cascode VGS from them} -setup {
+    set saved $::spec
+    dict set ::spec cascode_bias diodes
+    dict set ::spec bias pbias w [expr {exp(-2.0)}]
+    dict set ::spec bias nbias w [expr {0.4 * exp(-2.0)}]
+} -body {
+    # Synthetic VGS rises by 0.05 V per e-fold of density. Each bias diode
+    # runs at e^2 times the density of its cascode (0.5 and 1.25 uA/um), so
+    # the fold node sits 0.1 V below vdd and the NMOS cascode source 0.1 V
+    # above ground.
+    set result [evaluate_with $plain $plain]
+    list [near [dict get $result fold_node] 1.52 1e-6] \
+        [near [dict get $result bottom_node] 0.1 1e-6]
+} -cleanup {
+    set ::spec $saved
+} -result {1 1}
 
 # ----------------------------------------------------------------------
 # Checks and ranking
 # ----------------------------------------------------------------------
 
 proc fake_result {stacks noise} {
-    return [dict create settle 300e-9 fu 5e6 fu_required 4.8e6 fp2 40e6 \
+    return [dict create settle 350e-9 fu 5e6 fp2 40e6 \
         phase_margin 80 gain_db 65 stacks $stacks room_cold 0.1 room 0.2 \
-        noise [dict create total $noise] total 19e-6]
+        noise [dict create total $noise] total 16e-6]
 }
 
 proc verdicts {result} {
@@ -140,10 +167,17 @@ test evaluate-3.4 {noise fails just above the 240 uV target} {
         [dict get [verdicts [fake_result {pmos 0.1 nmos 0.1} 241e-6]] noise]
 } {1 0}
 
-test evaluate-3.5 {a UGF below the settling requirement fails} {
-    set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {fu_required 5.1e6}]
-    dict get [verdicts $result] ugf
+test evaluate-3.5 {a UGF below the 4.8 MHz floor fails} {
+    set local [dict merge $spec {fu_min 4.8e6}]
+    set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {fu 4.7e6}]
+    lindex [lsearch -inline -index 0 [gmid::checks $local $result] ugf] 4
 } 0
+
+test evaluate-3.11 {settling and current fail just past 360 ns and 17 uA} {
+    set over [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {settle 361e-9 total 17.5e-6}]
+    list [dict get [verdicts [fake_result {pmos 0.1 nmos 0.1} 1e-6]] settle] \
+        [dict get [verdicts $over] settle] [dict get [verdicts $over] current]
+} {1 0 0}
 
 test evaluate-3.6 {the cold input room is judged when present} {
     set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {room_cold 0.03 room 0.2}]
@@ -158,22 +192,25 @@ test evaluate-3.8 {smaller excess ranks first at equal failure count} {
     list [gmid::better {1 0.2 9e-6} {1 0.3 1e-6}] [gmid::better {1 0.3 1e-6} {1 0.2 9e-6}]
 } {1 0}
 
-test evaluate-3.9 {lower tail current, then OTA current, then noise break ties} {
-    list [gmid::better {0 0.0 8e-6 30e-6 1} {0 0.0 9e-6 20e-6 1}] \
-        [gmid::better {0 0.0 9e-6 20e-6 1} {0 0.0 8e-6 30e-6 1}] \
-        [gmid::better {0 0.0 8e-6 20e-6 2} {0 0.0 8e-6 30e-6 1}] \
-        [gmid::better {0 0.0 8e-6 30e-6 1} {0 0.0 8e-6 20e-6 2}] \
-        [gmid::better {0 0.0 8e-6 20e-6 1} {0 0.0 8e-6 20e-6 2}] \
-        [gmid::better {0 0.0 8e-6 20e-6 2} {0 0.0 8e-6 20e-6 1}]
-} {1 0 1 0 1 0}
+test evaluate-3.9 {OTA current ranks before tail current, and noise breaks ties} {
+    set a [dict merge [fake_result {pmos 0.1 nmos 0.1} 200e-6] {itail 10e-6 total 15e-6}]
+    set b [dict merge [fake_result {pmos 0.1 nmos 0.1} 200e-6] {itail 8e-6 total 16e-6}]
+    set c [dict merge [fake_result {pmos 0.1 nmos 0.1} 190e-6] {itail 10e-6 total 15e-6}]
+    foreach name {a b c} {
+        dict set $name checks [gmid::checks $spec [set $name]]
+    }
+    list [gmid::better [gmid::rank $a] [gmid::rank $b]] \
+        [gmid::better [gmid::rank $b] [gmid::rank $a]] \
+        [gmid::better [gmid::rank $c] [gmid::rank $a]]
+} {1 0 1}
 
 test evaluate-3.10 {rank sums the relative excess of failed checks only} {
     set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 270e-6] {itail 5e-6 total 24e-6}]
     dict set result checks [gmid::checks $spec $result]
-    lassign [gmid::rank $result] count excess current total noise
-    # (270 - 240) / 240 for noise and (24 - 20) / 20 for current
-    list $count [near $excess 0.325 1e-9] $current $total $noise
-} {2 1 5e-6 24e-6 270e-6}
+    lassign [gmid::rank $result] count excess total current noise
+    # (270 - 240) / 240 for noise and (24 - 17) / 17 for current
+    list $count [near $excess [expr {0.125 + 7.0 / 17.0}] 1e-9] $total $current $noise
+} {2 1 24e-6 5e-6 270e-6}
 
 # ----------------------------------------------------------------------
 # Report
@@ -184,12 +221,12 @@ proc report_line {result pattern} {
 }
 
 test evaluate-4.1 {report gives counts, width and fingers of each instance} {
-    set result [evaluate_with $plain $plain {tail_units 3 top_units 4 width 18 length 1}]
+    set result [evaluate_with $plain $plain {tail_units 12 top_units 16 width 18 length 1}]
     set input [report_line $result "  input pair *"]
     set top [report_line $result "  top source *"]
     set bottom [report_line $result "  bottom source *"]
     list [lrange $input 4 7] [lrange $top 4 8] [lrange $bottom 4 8]
-} {{1 18.00 1.00 3} {4 10.00 1.00 1 2.000} {5 2.00 1.00 1 1.000}}
+} {{1 18.00 1.00 3} {16 2.50 1.00 1 0.500} {10 1.00 1.00 1 0.500}}
 
 test evaluate-4.2 {report prints every noise part} {
     set result [evaluate_with $plain $plain]
@@ -197,7 +234,7 @@ test evaluate-4.2 {report prints every noise part} {
     list [expr {[lindex [report_line $result "  OTA, ph2 state *"] end] == $ph2}] \
         [lindex [report_line $result "  kT/C *"] end] \
         [lindex [report_line $result "  flicker allowance *"] end]
-} {1 140.5 50.0}
+} {1 140.0 50.0}
 
 test evaluate-4.3 {report marks a failed check} {
     set result [evaluate_with $plain $plain]

@@ -68,28 +68,40 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
-# Default spec with every length at 1 um, the synthetic tables' length
+# Default spec with every length at 1 um, the synthetic tables' length,
+# no degeneration and a switch of 1 kohm
 proc synthetic_spec {{changes {}}} {
     set spec [gmid::default_spec]
-    foreach role [dict keys [dict get $spec cells]] {
-        dict set spec cells $role l 1
+    foreach group {cells bias} {
+        foreach role [dict keys [dict get $spec $group]] {
+            dict set spec $group $role l 1
+        }
     }
     dict set spec input_lengths {1}
-    dict set spec degeneration {w 0.35 l 9 high 0 low 0}
+    dict set spec resistor 0
+    dict set spec resistor_noise 0
     return [dict merge $spec $changes]
 }
 
-# Table directory laid out as the sizing script reads it, every device
-# synthetic, with the lengths of the default spec
+# Table directory laid out as the sizing script reads it, every device and
+# unit synthetic, with the lengths of the default spec
 proc synthetic_directory {name args} {
     set directory [file join $::scratch $name]
     file mkdir $directory
     set lengths {0.25 0.5 1 4 8}
-    foreach device {nfet_01v8_lvt nfet_01v8 pfet_01v8} {
-        foreach corner {ss_85 ss_m40 tt_27} {
+    set spec [gmid::default_spec]
+    foreach corner {ss_85 ss_m40 tt_27 tt_85} {
+        foreach device {nfet_01v8_lvt nfet_01v8 pfet_01v8} {
             file rename -force [synthetic_table $name.tsv lengths $lengths {*}$args] \
                 [file join $directory $device.$corner.tsv]
         }
+        foreach {device w l} [gmid::unit_geometries $spec] {
+            file rename -force [synthetic_table $name.tsv lengths [list $l] {*}$args] \
+                [file join $directory [gmid::unit_stem $device $w $l].$corner.tsv]
+        }
+        scratch_file $name/tgate.$corner.tsv "vdd\tron\n1.62\t1000\n"
+    }
+    foreach device {nfet_01v8_lvt nfet_01v8 pfet_01v8} {
         set lines [list [join {l vds vgs gmid gamma} \t]]
         foreach l $lengths {
             foreach vds {0.2 1.0} {

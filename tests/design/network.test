@@ -54,12 +54,20 @@ test network-2.2 {holding beta excludes C1 and C3} {
 } 1
 
 test network-2.3 {integrating load adds the series feedback network} {
-    # 1175 fF external + (1 - 0.6) x 2368 fF + 20 fF
-    near [gmid::load_integrate $spec 64e-15 0.6 20e-15] 2142.2e-15 1e-18
+    # 1050 fF + 125 fF of CMFB at high cap (x 63.71 / 55.13) external,
+    # (1 - 0.6) x 2368 fF and 20 fF
+    near [gmid::load_integrate $spec 64e-15 0.6 20e-15] \
+        [expr {1050e-15 + 125e-15 * 63.71 / 55.13 + 947.2e-15 + 20e-15}] 1e-19
 } 1
 
-test network-2.4 {holding load uses C2 only} {
-    near [gmid::load_hold $spec 64e-15 0.9 0] [expr {1175e-15 + 0.1 * 1728e-15}] 1e-18
+test network-2.4 {holding load uses C2 only, and the CMFB's Cc without Cs} {
+    near [gmid::load_hold $spec 64e-15 0.9 0] \
+        [expr {1050e-15 + 100e-15 * 63.71 / 55.13 + 0.1 * 1728e-15}] 1e-19
+} 1
+
+test network-2.5 {the CMFB capacitors follow the corner's capacitance} {
+    set typical [gmid::at_corner $spec tt]
+    near [gmid::external_load $typical 2] 1175e-15 1e-19
 } 1
 
 # ----------------------------------------------------------------------
@@ -72,15 +80,16 @@ test network-3.1 {no slewing below X = 1 leaves ln 3000 time constants} {
 } {1.0 1}
 
 test network-3.2 {slewing ratio and settling count with X = 3} {
-    # X = 0.5 x 0.6 x 20 / 2, count = 2 + ln 9000
+    # X = 0.5 x 0.6 x 20 / 2; slewing hands over at a third of the step,
+    # so count = 2 + ln (3000 / 3)
     list [near [gmid::slew_ratio 0.5 0.6 20] 3.0 1e-12] \
-        [near [gmid::settle_count 3.0 3000] [expr {2.0 + log(9000)}] 1e-12]
+        [near [gmid::settle_count 3.0 3000] [expr {2.0 + log(1000)}] 1e-12]
 } {1 1}
 
 test network-3.3 {required UGF in the small-signal case} {
     set local [dict merge $spec {vod_step 0.001 fu_min 0}]
     near [gmid::required_fu $local 0.6 20] \
-        [expr {log(3000) / (2.0 * 3.14159265358979 * 330e-9)}] 1.0
+        [expr {log(3000) / (2.0 * 3.14159265358979 * 360e-9)}] 1.0
 } 1
 
 test network-3.4 {required UGF never falls below the floor} {
@@ -88,17 +97,89 @@ test network-3.4 {required UGF never falls below the floor} {
     near [gmid::required_fu $local 0.6 20] 9e6 1e-6
 } 1
 
-test network-3.5 {phase margin 76.3 degrees at a pole ratio of 4} {
-    near [gmid::phase_margin 1.0 4.0] 76.3 0.05
+# One pole: C2 = Cs = CL = 1 pF, Cs 0.1 pF, gm 100 uS, so
+# CLtot beta = (CL (Cs + C2) + C2 Cs) / C2 = 1.2 pF and fu = 13.263 MHz
+set held {c1 1e-12 c2 1e-12 c3 1e-12 summing 1e-13 output1 1e-12 output2 1e-12 bottom 0 ron 1e4}
+
+test network-3.5 {one-pole hold loop: UGF, 90 degrees and tau = 1 / wu} {
+    set loop [gmid::loop $held 1 1e-4 1e15 0]
+    list [near [dict get $loop fu] 13.2629e6 1e3] [near [dict get $loop pm] 90.0 1e-3] \
+        [near [dict get $loop tau] 12e-9 1e-13]
+} {1 1 1}
+
+test network-3.6 {phase margin 76.3 degrees with a second pole at 4 wu} {
+    set wu [expr {2.0 * 3.14159265358979 * 13.2629e6}]
+    set loop [gmid::loop $held 1 1e-4 [expr {4.0 * $wu}] 0]
+    # crossover at 0.972 wu
+    list [near [dict get $loop pm] 76.3 0.05] [near [dict get $loop fu] [expr {0.972 * 13.2629e6}] 2e4]
+} {1 1}
+
+# Integrating loop with C3 left out: C1 = C2 = CL = 1 pF, no summing-node
+# capacitance, gm 100 uS. C1 reaches ground through 1.5 switches.
+set integrating {c1 1e-12 c2 1e-12 c3 1e-30 summing 0 output1 1e-12 output2 1e-12 bottom 0 ron 1e4}
+
+test network-3.7 {switches take C1 out of the loop at high frequency} {
+    # no resistance: gm C2 / (2 pi (CL (C1 + C2) + C1 C2)) = 5.305 MHz; very
+    # large resistance: gm / (2 pi CL) = 15.915 MHz
+    list [near [dict get [gmid::loop [dict replace $integrating ron 1e-3] 2 1e-4 1e15 0] fu] 5.3052e6 1e3] \
+        [near [dict get [gmid::loop [dict replace $integrating ron 1e9] 2 1e-4 1e15 0] fu] 15.9155e6 1e3]
+} {1 1}
+
+test network-3.8 {switches slow the closed-loop pole below the UGF} {
+    # With tau1 = 1.5 R C1, the closed loop solves
+    # s^2 CL C2 tau1 + s (CL (C1 + C2) + C1 C2 + gm C2 tau1) + gm C2 = 0
+    set tau1 [expr {1.5e4 * 1e-12}]
+    set a [expr {1e-24 * $tau1}]
+    set b [expr {3e-24 + 1e-16 * $tau1}]
+    set c 1e-16
+    set slowest [expr {2.0 * $a / ($b - sqrt($b * $b - 4.0 * $a * $c))}]
+    set loop [gmid::loop $integrating 2 1e-4 1e15 0]
+    list [near [dict get $loop tau] $slowest 1e-12] \
+        [expr {[dict get $loop tau] > 1.0 / (2.0 * 3.14159265358979 * [dict get $loop fu])}]
+} {1 1}
+
+# ----------------------------------------------------------------------
+# Settling with slewing
+# ----------------------------------------------------------------------
+
+test network-5.1 {linear settling alone takes tau ln(e0 / band)} {
+    near [gmid::settle_time 0.01 1e-5 1e9 10e-9] [expr {10e-9 * log(1000)}] 1e-15
 } 1
 
-test network-3.6 {crossover falls to 0.972 of the one-pole UGF at ratio 4} {
-    near [gmid::crossover 1.0 4.0] 0.972 0.001
+test network-5.2 {slewing hands over to linear settling at SR tau} {
+    # 0.46 V at 2 V/us, then 20 ns x ln (40 mV / 0.5 mV)
+    near [gmid::settle_time 0.5 5e-4 2e6 20e-9] [expr {230e-9 + 20e-9 * log(80)}] 1e-15
 } 1
 
-test network-3.7 {phase margin 51.8 degrees at a pole ratio of 1} {
-    near [gmid::phase_margin 1.0 1.0] 51.8 0.05
+test network-5.3 {a starved OTA first slews at the full top current} {
+    # 20 ns at 4 V/us covers 80 mV, the rest as in network-5.2
+    near [gmid::settle_time 0.5 5e-4 2e6 20e-9 {20e-9 4e6}] \
+        [expr {20e-9 + 190e-9 + 20e-9 * log(80)}] 1e-15
 } 1
+
+test network-5.4 {the closing switches share charge before the OTA moves} {
+    # With no C3, no summing-node capacitance and a very large load, the
+    # output holds and the summing node takes -C1 vin / (C1 + C2)
+    set network {c1 20 c2 27 c3 0 summing 0 output2 1e12}
+    lassign [gmid::charge_share $network -0.8 0.4] summing output
+    list [near $summing [expr {-8.0 / 47.0}] 1e-9] [near $output -0.8 1e-9]
+} {1 1}
+
+test network-5.5 {after the kick the summing node is beta times the output error} {
+    set network {c1 20 c2 27 c3 10 summing 2.34 output2 18.9}
+    lassign [gmid::charge_share $network -0.8 0.4] summing output
+    set final [expr {(27 * -0.8 + 20 * 0.4) / 37.0}]
+    near $summing [expr {37.0 / 59.34 * ($output - $final)}] 1e-12
+} 1
+
+test network-5.6 {the full-scale step counts six phases, the first of 0.432 V} {
+    set network {c1 1274e-15 c2 1720e-15 c3 637e-15 summing 150e-15 output2 1.2e-12}
+    set currents {tail 12e-6 top 8e-6 cascode 2e-6}
+    set result [gmid::settling $spec $network 0.62 2.09e-12 27e-9 $currents {}]
+    list [llength [dict get $result phases]] \
+        [near [lindex [dict get $result phases] 0 0] [expr {0.8 * 20 / 37.0}] 1e-9] \
+        [near [dict get $result rate] [expr {4e-6 / 2.09e-12}] 1e-3]
+} {6 1 1}
 
 # ----------------------------------------------------------------------
 # Gain and noise
@@ -150,6 +231,11 @@ test network-4.8 {a stronger degeneration lowers the gamma} {
 test network-4.9 {body effect enters the degeneration loop} {
     # gmb = gm: x = 2, (2 + 2 x 2) / 9
     near [gmid::degenerated_gamma 2.0 {gm 1e-4 gmb 1e-4} 1e4] [expr {6.0 / 9.0}] 1e-12
+} 1
+
+test network-4.10 {the swing-end gain takes the mean of the two conductances} {
+    # 2 x 100 uS / (10 nS + 30 nS), where the poorer side alone gives 3333
+    near [gmid::differential_gain 1e-4 1e-8 3e-8] 5000.0 1e-9
 } 1
 
 # alpha 1 at 85 C, 47 fF units, beta2 0.6 into 2 pF, beta1 0.9 into 1.3 pF

@@ -27,7 +27,7 @@ test sweep-1.3 {every device has junction geometry} {
     set missing 0
     set count 0
     foreach line $lines {
-        if {[string match x* $line]} {
+        if {[string match {x* sky130_fd_pr__*} $line]} {
             incr count
             foreach key {ad= as= pd= ps=} {
                 if {[string first " $key" $line] < 0} {
@@ -36,9 +36,28 @@ test sweep-1.3 {every device has junction geometry} {
             }
         }
     }
-    # six lengths of each device and the nfet_01v8 tail length, 8 um
-    list [expr {$count == (6 + 7 + 6) * 4 * 4}] $missing
+    # six lengths of each device and the nfet_01v8 tail length, 8 um, at
+    # twelve VDS and four VSB
+    list [expr {$count == (6 + 7 + 6) * 12 * 4}] $missing
 } {1 0}
+
+test sweep-1.6 {unit devices are swept at their own width} {
+    set saved $sweep::units
+    set sweep::units {nfet_01v8 1.5 8}
+    set unit [split [sweep::deck ss 85 /tmp/out.raw] \n]
+    set sweep::units $saved
+    set line [lsearch -inline -glob $unit "xnfet01v8_w1p5_l8_d0p2_b0 *"]
+    list [lrange [split $line] 1 4] [string match "* w=1.5 l=8 *" $line] \
+        [llength [lsearch -all -glob $unit "xnfet01v8_w1p5_l8_*"]]
+} {{dn0p2 gn 0 bn0} 1 48}
+
+test sweep-1.7 {the switch sits at half the supply with 1 mV across it} {
+    set switch [split [sweep::deck ss 85 /tmp/out.raw 1.62] \n]
+    list [expr {[lsearch -exact $switch ".include $sweep::switch"] >= 0}] \
+        [expr {[lsearch -exact $switch "vswa swa 0 0.81"] >= 0}] \
+        [expr {[lsearch -exact $switch "vswb swb 0 0.811"] >= 0}] \
+        [expr {[lsearch -exact $switch "xswitch swa swb swe 0 swe 0 tgate"] >= 0}]
+} {1 1 1 1}
 
 test sweep-1.4 {PMOS devices take the negative gate node} {
     set line [lsearch -inline -glob $lines "xpfet01v8_l1_d0p2_b0 *"]
@@ -115,6 +134,19 @@ test sweep-2.4 {a missing raw file fails} -body {
 test sweep-2.5 {a garbled raw file fails} -body {
     sweep::read_raw [scratch_file bad.raw "v-sweep a b\n0.1 2 x\n"]
 } -returnCodes error -match glob -result {*non-numeric field 'x'}
+
+test sweep-2.7 {a unit's values are per micrometre of its own width} {
+    set file [scratch_file u.raw [string map [list \
+        [sweep::model_path nfet_01v8 1 0.2 0] [sweep::model_path nfet_01v8 1 0.2 0 2.5]] \
+        [raw_text nfet_01v8 1]]]
+    lassign [sweep::read_raw $file] header data
+    near [lindex [sweep::table_rows $header $data nfet_01v8 {1} 2.5] 0 4] 4e-6 1e-15
+} 1
+
+test sweep-2.8 {the switch resistance comes from its current through 1 mV} {
+    list [near [sweep::switch_resistance {v-sweep vswb#branch} {{0 -2e-7}}] 5000.0 1e-6] \
+        [catch {sweep::switch_resistance {v-sweep} {{0}}}]
+} {1 1}
 
 test sweep-2.6 {a truncated raw row fails} -body {
     sweep::read_raw [scratch_file cut.raw "v-sweep a b\n0.1 2 3\n0.2 4\n"]
