@@ -206,3 +206,192 @@ notes ask of the project's own subcircuits.
 
 Fix: a switch is widened by three more instances in parallel with it, and
 those runs are the ones in the datasheet.
+
+14 Switch resistance just above vcm
+===================================
+
+The switch row judged one bare transmission gate at vcm, which read
+8.32 kohm at ss_cold. At 1.62 V and -40 C both of its devices are barely
+on at mid-supply, and the resistance peaks about 50 mV above vcm, where the
+cell read 10.68 kohm against the budget of 10 kohm. The peak lies inside
+the swing of every switch, so widening some of them by parallel instances
+would not have been enough.
+
+Fix: the switch bench (benches/switches.tcl) builds every switch of
+cells/bonas.spice with its parallel instances and sweeps it over the swing
+that it sees (+-0.3 V for s1 and s2, +-0.4 V for s6 and s8, +-0.1 V for
+the switches at vcm and the summing nodes). The cell is a quarter wider
+(nfet W 2.5 um, pfet W 3.2 um) and reads 8.25 kohm at ss_cold. The wider
+switches add a quarter more channel charge, which the early phases keep
+signal independent at the summing node.
+
+15 Starved cascode in each large phase
+======================================
+
+The OTA was rebuilt from 0.5 uA units, and its current was cut by taking
+fewer top units than the tail needs in slewing. Trials on the schematic,
+each with a stand-in bias generator of matching units, gave the following
+results (``signoff sim`` of the settle, loop and noise benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail units
+     - Top units a side
+     - Bottom current a side
+     - Settling, ss_cold
+     - Settling, ss_hot
+     - Loop UGF, ss_hot
+     - Noise, ff_hot
+   * - 24
+     - 16
+     - 2 uA
+     - 264 ns
+     - 310 ns
+     - 5.53 MHz
+     - 208 uV
+   * - 24
+     - 14
+     - 1 uA
+     - 435 ns
+     -
+     -
+     - 200 uV
+   * - 22
+     - 15
+     - 2 uA
+     - 318 ns
+     -
+     - 5.49 MHz
+     - 209 uV
+   * - 22
+     - 16
+     - 2.5 uA
+     - 296 ns
+     - 297 ns
+     - 5.16 MHz
+     - 212 uV
+
+With 14 top units a side the starved side's bottom current of 1 uA could
+not recharge its fold node in time, and settling failed. With the tail
+above a side's top current, the input device of the slewing side takes
+more than its top units give at the start of each large phase: its fold
+node falls to about 0.30 V (from 1.28 V) in the first nanoseconds, the
+pmos cascode turns off, and that output is pulled down by its bottom units
+alone while the other side charges. This happens in every phase of a
+full-scale signal, because the reset of C3 alone puts 140 mV on the OTA's
+input. The tail node stays at 0.295 V or more and the tail bias line moves
+by 2 mV (ss_hot, 24 tail units), so the tail stays in saturation and the
+bias does not carry the disturbance into the next phase.
+
+The design takes this route with 22 tail units (section 16). The slewing
+phase at ss_cold is shown in the datasheet's section 4.
+
+16 Folded current as a small difference
+=======================================
+
+With 24 tail units the CMFB sets each bottom current to 8 - 6 = 2 uA, so a
+tail error of e moves the bottom current by -3e, and a trimmed tail 7 %
+high would leave 1.6 uA, close to the current at which settling failed
+(section 15). A review of the plan (doc/design_review.rst, section 8, V3)
+found it.
+
+Fix: 22 tail units (11 uA) with 16 top units a side, so each bottom
+current is 2.5 uA and a tail error reaches it 2.2 times. The bottom units
+are five a side over three 7.5 um resistors in series, which keeps their
+drop at 62 mV. The phase-2 loop unity-gain frequency falls from 5.53 to
+5.16 MHz at ss_hot in the trial, still above the OTA's own row of 4.8 MHz.
+
+17 Held operating point off by the clock coupling
+=================================================
+
+The held-phase benches closed the common mode at out_cm - cmfb =
+vcm - vbcm, the CMFB's ideal relation. The clocked circuit sits a few mV
+off it, because the clock lines couple into the CMFB nodes of the drawn
+OTA, and at ff_hot the noise bench's ph1 operating point lay 4.90 mV from
+the clocked output, against the bench's own abort at 5 mV.
+
+Fix: the loop and noise benches close the common mode at the out_cm -
+cmfb that their own clocked run shows at the end of the held phase. On the
+previous design at ff_hot the ph1 error went from -4.90 mV to -0.43 mV and
+the ph2 error from -1.96 mV to -1.04 mV, with the noise figure unchanged
+(228.60 and 228.62 uV). The OTA-alone and model benches have no clocked
+run and keep the ideal relation.
+
+18 Settling read inside the switch edge
+=======================================
+
+The end of each phase where ph2e falls through 90 % of the supply (note 3)
+still lies inside the switch edge: the summing-node switches begin to open
+as soon as ph2e leaves the rail, and their charge moved the output by
+40 uV against a band of 89 uV at ss_cold.
+
+Fix: a phase ends where ph2e passes 99 % of the supply, the supply being
+the median of ph2's high samples. A first version took the supply as the
+peak of ph2, which overshoots the rail by about 18 mV at the clock edges,
+so 99 % of it lay above the rail, and at ss_hot only two phases were found
+and counted. On the settle record of the previous design at ss_cold the
+row went from 282.7 ns to 265.0 ns.
+
+19 Bias generator at 3 uA
+=========================
+
+The bias generator drew 7.36 uA, from three branches of 2 uA and two
+cascode-bias branches. It is rebuilt from the OTA's units of 0.5 uA. The
+reference diode has 104 DAC units, so the DAC sinks a quarter of iref
+scaled by (20 + code)/26, and the vbp diode is one top unit at 0.5 uA at
+code 6. The tail diode is three tail units fed by three top units, so that
+its mismatch against the OTA's tail stays within the trim budget (design
+review, V1). The CMFB reference is one bottom unit over fifteen of the
+OTA's 7.5 um resistors, a fifth of the current through five times the
+resistance.
+
+The weak diodes that set the cascode gates tracked the corners badly at
+these currents. The cascode gates are tapped instead off the vbp branch
+(vbpc, through 130 um of poly below the diode) and off the CMFB reference
+(vbnc, through 310 um above it), with a fifth of each OTA cascode in the
+branch so that the diodes sit at the OTA's drain voltages. They cost no
+current. The generator draws 2.51 uA in an operating point at tt after
+trim. An operating point of the bias generator and the OTA alone, with the
+outputs held at vdd/2 and at vdd/2 +-0.4 V a side, gives the margins above
+Vdsat below, in mV. The bottom node sits at 0.29 V at ss_hot rather than
+0.26 V, where the bottom unit and the nmos cascode keep about the same
+margin, and the bottom unit keeps 32 mV at ff_hot, where the poly is at its
+low corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Top units
+     - Bottom units
+     - nmos cascode, low output
+     - pmos cascode, high output
+     - Bottom node
+   * - tt
+     - 50 to 54
+     - 50 to 56
+     - 187
+     - 230
+     - 0.25 V
+   * - ss_cold
+     - 38 to 42
+     - 66 to 73
+     - 116
+     - 181
+     - 0.25 V
+   * - ss_hot
+     - 58 to 63
+     - 55 to 64
+     - 48
+     - 105
+     - 0.29 V
+   * - ff_hot
+     - 59 to 64
+     - 32 to 38
+     - 271
+     - 288
+     - 0.25 V
+
+The production trim's supply step of the new design is 10.57 uA at tt, read
+from the supply bench's trim line on the extracted OTA.

@@ -356,3 +356,157 @@ arithmetic.
      - minor
      - Stated beside the noise figures.
      - The design notes, section 8.
+
+7 Findings on the drawn OTA and the model
+=========================================
+
+The drawn OTA, the model and the benches of the second and third landings
+were read as a design review, and single benches were rerun on copies.
+Q1 to Q4 and Q9 and Q10 are mended in the design at about 20 uA. Q5 to Q8
+concern the real-number model, which this design does not change, so they
+stay open with that reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The noise bench at ff_hot read an ph1 operating-point error of
+       -4.90 mV against its 5 mV abort, because the held closure set
+       out_cm - cmfb = vcm - vbcm while clock lines couple into the CMFB
+       nodes of the drawn OTA and move the clocked circuit off that
+       relation.
+     - serious
+     - The loop and noise benches close the common mode at their own
+       clocked run's out_cm - cmfb at the matching phase end. The OTA-alone
+       and model benches have no clocked run and keep vcm - vbcm. In the
+       layout each clock runs beside its complement over the CMFB.
+     - ``tests/benches/held.test``; ``op_cm_error_mv`` of the loop and
+       noise benches (design notes, section 17).
+   * - Q2
+     - The settle bench ended a phase where ph2e falls through 90 % of the
+       supply, inside the switch edge, so the switch charge was read as
+       unsettled output (282.7 ns at ss_cold where the phase settles in
+       261 ns).
+     - serious
+     - A phase ends where ph2e first leaves the rail (99 % of the supply).
+     - ``tests/measure/settling.test`` (a glitch inside the closing edge)
+       and the settling row (design notes, section 18).
+   * - Q3
+     - The switch row judged one bare cell at vcm (8.32 kohm at ss_cold),
+       while the cell's worst point lies just above vcm (10.68 kohm) and
+       the damping switches see +-0.4 V.
+     - serious
+     - The row judges every switch as the top level builds it over its own
+       swing, and the cell is a quarter wider.
+     - ``tests/benches/switches.test`` and the switch row; the switch
+       fault still fails it (design notes, section 14).
+   * - Q4
+     - The filter drew 32.0 uA at tt against about 20 uA, the bias
+       generator 7.36 uA against 3 uA, two device comments were false and
+       the sizing flow printed FAIL in every run.
+     - serious
+     - The OTA is rebuilt from 0.5 uA units at 16 uA, the bias generator
+       at most 3 uA, and the flow predicts its simulations (design notes,
+       sections 15, 16, 19 and 20).
+     - The rows supply_budget and supply_current, and the flow's
+       figures beside the simulated ones in the design notes.
+   * - Q5
+     - The model's defaults let a run with a missing parameter pass, and
+       its agreement row checks only the capacitor ratios.
+     - serious
+     - Open. The model is not changed by the design at about 20 uA.
+     - None yet.
+   * - Q6
+     - The model's THD is 14.6 dB more optimistic than the transistors',
+       because it holds no switch charge.
+     - serious
+     - Open, as Q5.
+     - None yet.
+   * - Q7
+     - The model scales its time constants as 1/bias, prints no settling
+       and has no guards.
+     - moderate
+     - Open, as Q5.
+     - None yet.
+   * - Q8
+     - The model drives variables from two always blocks and fails
+       ``verilator --lint-only -Wall``.
+     - moderate
+     - Open, as Q5.
+     - None yet.
+   * - Q9
+     - The CMFB halves sat opposite the outputs that they sense, so a top
+       level would cross outp and outn over the cell.
+     - moderate
+     - Each half sits on the side of the output that it senses.
+     - LVS of signoff/ota.toml.
+   * - Q10
+     - No port reached the cell's edge.
+     - moderate
+     - Every port ends on the outline, with inp and inn, and outp and
+       outn, as mirrored pairs.
+     - LVS of signoff/ota.toml, whose ports must lie on drawn shapes.
+
+Of the minor findings, ph2 no longer couples into the bottom-unit row (0
+fF into bb, 0.001 fF into ba), each common-centroid row has a dummy at
+both ends, the response record and the plots are remade from a committed
+tree, and the noise plot names each run by its process and supply at
+85 C. The metal density of the cell and a fill keep-out over the summing
+nodes belong to the drawn filter and stay open.
+
+8 Findings on the plan for about 20 uA
+======================================
+
+The change of the OTA to units of 0.5 uA with a tail above a side's top
+current, the bias generator at 3 uA, the wider switch and the mended
+benches were reviewed by one fresh reviewer who had the specification and
+the changed plan only, and worked by reading and arithmetic. Three faults
+were reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The trim sets the code from the supply current, which the tail does
+       not change, so the tail's own path (one feed unit and one diode
+       unit of 10 and 12 um2) carries its mismatch straight into the
+       trimmed tail: about 1.7 to 3.2 % sigma, 6 to 11 % in the worst of
+       20 seeds with quantisation, against 7.2 %.
+     - serious
+     - The tail diode is three tail units fed by three top units, a third
+       of the sigma of one.
+     - The tail trim row with 20 seeds at the four corners.
+   * - V2
+     - With the tail above a side's top current the fold node of the
+       slewing side collapses in every large phase, and the reviewer
+       estimated 60 fC of charge kicked onto the tail bias line, a dip of
+       30 mV and a slow recovery of the tail current.
+     - moderate
+     - None needed beyond the settling row. On the schematic at ss_hot the
+       fold node falls to 0.30 V in each phase, the tail node stays at or
+       above 0.295 V and the tail bias line moves by 2 mV, because the
+       tail units stay in saturation (design notes, section 15).
+     - The settling row at the four corners, the slewing plot at ss_cold
+       in the datasheet.
+   * - V3
+     - With 24 tail units the bottom current is 8 - 6 = 2 uA, so a tail
+       error reaches it three times over, and a trimmed tail 7 % high
+       leaves 1.6 uA, near the current at which settling failed.
+     - moderate
+     - 22 tail units with 16 top units a side, so the bottom current is
+       2.5 uA and a tail error reaches it 2.2 times (design notes,
+       section 16).
+     - The settling and tail trim rows; the OTA's own row of 4.8 MHz,
+       which the smaller tail must still meet.
