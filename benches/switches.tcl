@@ -94,8 +94,9 @@ proc switches::deck {groups header netlist root} {
     return $deck
 }
 
-# Figures from the log: each switch's worst and mid-swing resistance, and the
-# worst of all
+# Figures from the log: each switch's worst resistance over its swing, and
+# the worst of all. The mid-swing values stay in the log, so that the
+# bench's printout stays short enough for signoff to show whole.
 proc switches::figures {log groups} {
     set lines {}
     set worsts {}
@@ -108,7 +109,6 @@ proc switches::figures {log groups} {
             set $kind $value
         }
         lappend lines [format "ron_%s_kohm = %.3f" $name $worst]
-        lappend lines [format "ron_%s_mid_kohm = %.3f" $name $mid]
         lappend worsts [list $worst $name]
     }
     lassign [lindex [lsort -real -decreasing -index 0 $worsts] 0] value name

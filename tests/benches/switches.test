@@ -108,9 +108,9 @@ test bench-fixed {a 5 kohm cell reads 5 kohm alone and 2.5 kohm doubled} {
 # 10 kohm at the top); s6p sweeps 0.5 to 1.3 V, doubled (2 to 6 kohm).
 test bench-rising {the worst point of each switch's own swing} {
     lassign [runSwitches $top $rising] status figures
-    list $status [near $figures ron_s1p_kohm 11.0 0.1] [near $figures ron_s1p_mid_kohm 8.0 0.1] \
+    list $status [near $figures ron_s1p_kohm 11.0 0.1] [dict exists $figures ron_s1p_mid_kohm] \
          [near $figures ron_s6p_kohm 6.0 0.1] [near $figures ron_kohm 11.0 0.1]
-} {0 ok ok ok ok}
+} {0 ok 0 ok ok}
 
 test bench-falling {the same when the resistance runs the other way} {
     lassign [runSwitches $top $falling] status figures
