@@ -566,6 +566,7 @@ proc plots::draw_slewing {build png title trace} {
 set ylabel 'Differential output (V)'
 set xrange \[[join $slew_window :]\]
 set grid
+unset key
 plot $data using 1:2 with lines lw 1.5 lc rgb '#1f5fa8' notitle
 "
 }
@@ -606,6 +607,7 @@ proc plots::draw_noise {build png title noise limit labels} {
 set xrange \[-0.5:[expr {[llength $lines] - 0.5}]\]
 set yrange \[0:[expr {1.35 * $limit}]\]
 set xtics ($tics)
+set bmargin 4
 set grid noxtics ytics
 set ylabel 'Output noise (uV rms)'
 set key top left horizontal maxcols 3 Left reverse
@@ -653,6 +655,7 @@ proc plots::draw_trim {build png title trim corners limit} {
     return "[Head $png $title]set xrange \[-0.5:[expr {[llength $corners] - 0.5}]\]
 set yrange \[-$range:$range\]
 set xtics ($tics)
+set bmargin 4
 set grid noxtics ytics
 set ylabel 'Tail current error against $target_ua uA (%)'
 set key top left horizontal Left reverse
@@ -678,6 +681,7 @@ proc plots::gnuplot {script png} {
 proc plots::main {arguments} {
     variable target_ua
     variable frequency
+    variable slew_window
     set options [dict create \
         -run      build/signoff/bonas \
         -response doc/records/response.csv \
