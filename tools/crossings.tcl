@@ -196,7 +196,7 @@ proc crossings::parse {text bench} {
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} {
             continue
-        } elseif {[regexp {^row ([A-Za-z0-9_]+), (met|missed) on [^:]+: (\S+ [^(]*)\(([^)]*)\) at ([^;]+)} \
+        } elseif {[regexp {^row ([A-Za-z0-9_]+), (met|missed)(?: on [^:]+)?: (\S+ [^(]*)\(([^)]*)\) at ([^;]+)} \
                 $line - name verdict value limit where]} {
             lappend rows [list $name $verdict [string trim $value] $limit [string trim $where]]
         } elseif {[regexp {^row ([A-Za-z0-9_]+), not measured} $line - name]} {

@@ -56,6 +56,11 @@ test parse-rows {met and missed rows with value, limit and place} {
     list [lmap row [dict get $parsed rows] {lindex $row 1}] [lindex [dict get $parsed rows] 0]
 } {{missed met missed met met} {clock_nonoverlap_min missed {4.304 ns} {at least 5} {ff_hot temp=-40.0}}}
 
+test parse-extracted {a row of a drawn block's configuration names no netlist} {
+    set parsed [crossings::parse [case otaloop-extracted.log] otaloop]
+    list [dict get [lindex [dict get $parsed results] 0 1] ugf_dm_mhz] [lindex [dict get $parsed rows] 0]
+} {5.207 {ota_loop_ugf met {5.207 MHz} {at least 4.8} {ss_hot temp=85.0 vdd=1.98}}}
+
 test parse-sweep {two result lines, the sweep summary cut from the place} {
     set parsed [crossings::parse [case tgate-sweep.log] tgate]
     list [lmap result [dict get $parsed results] {lindex $result 0}] \
