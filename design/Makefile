@@ -12,7 +12,7 @@ STAMPS  := $(CORNERS:%=$(LUTS)/%.done)
 luts: $(STAMPS)
 
 # One ngspice run per corner, so make -j2 builds two corners at once. The
-# unit geometries come from gmid.tcl and the switch from cells/tgate.spice.
+# cell geometries come from gmid.tcl and the switch from cells/tgate.spice.
 $(LUTS)/%.done: sweep.tcl luts.tcl gmid.tcl $(ROOT)/cells/tgate.spice
 	tclsh luts.tcl $(LUTS) $*
 	touch $@
@@ -20,9 +20,9 @@ $(LUTS)/%.done: sweep.tcl luts.tcl gmid.tcl $(ROOT)/cells/tgate.spice
 size: luts
 	tclsh size_ota.tcl -luts $(LUTS)
 
-# The OTA as the netlist builds it, biased by the diodes of biasgen
+# The OTA as the netlist builds it, biased by the taps of biasgen
 predict: luts
-	tclsh size_ota.tcl -luts $(LUTS) -netlist $(ROOT)/cells/ota.spice -bias diodes
+	tclsh size_ota.tcl -luts $(LUTS) -netlist $(ROOT)/cells/ota.spice
 
 test:
 	cd $(ROOT) && tclsh tests/all.tcl tests/design

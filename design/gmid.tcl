@@ -23,15 +23,22 @@ namespace eval gmid {
 # Mirrored currents are built from repeated units of 0.5 uA, each of one
 # geometry per kind, because the kit's model bins make a wider or
 # multi-finger device track the bias diode badly across corners. The
-# tables hold every unit at its own width. Cascodes have no unit current.
-# Their gates come from the two weak diodes of biasgen (pbias, nbias), each
-# fed by one unit, so the source of each cascode sits at the difference of
-# two gate-source voltages.
+# tables hold every cell at the width of one of its fingers. Cascodes have
+# no unit current.
 #
-# The bottom units of a side sit on three res_high_po_0p35 resistors in
-# series (l = 9 um each). The values of one resistor and of one MIM unit at
-# each R and C corner come from the kit's models, by an operating point and
-# an AC run.
+# The cascode gates are tapped off two branches of biasgen, each carrying
+# one unit through a replica of an OTA cascode at a fifth of its width.
+# The vbp diode is a top unit under the pmos replica, and vbpc lies one
+# poly drop below vbp. The CMFB reference is a bottom unit under the nmos
+# replica over fifteen degeneration resistors, and vbnc lies one poly
+# drop above vbcm.
+#
+# Poly resistors are res_high_po_0p35 strings of equal pieces in series.
+# The bottom units of a side sit on three pieces of 7.5 um. A piece is
+# its end resistance plus a value per micrometre of length, both from
+# operating points of the kit's models at 7.5 um and 310 um, and they give
+# the kit's value at 9 um and 130 um to 0.01 %. The MIM unit's values come
+# from an AC run of the kit's model.
 #
 # The OTA current budget of 17 uA (20 uA before) and the settling budget of
 # 360 ns (330 ns before) are those of the step "Current" in "BONAS
@@ -48,7 +55,7 @@ proc gmid::default_spec {} {
             ss_low   {process ss vdd 1.62 celsius  85 res low     cap low     tables ss_85}
         } \
         cold            ss_cold \
-        cascode_bias    centred \
+        cascode_bias    biasgen \
         clock           1e6 \
         units           {c1 20 c2 27 c3 10} \
         mim             {nominal 55.13e-15 high 63.71e-15 low 47.30e-15} \
@@ -75,24 +82,30 @@ proc gmid::default_spec {} {
         flicker         50e-6 \
         current_max     17e-6 \
         gamma           0.7 \
-        degeneration {
-            w 0.35 l 9 count 3
+        poly {
+            w 0.35
             ohms {
-                nominal {-40  9655 27  9918 85 10226}
-                high    {-40 10983 27 11281 85 11633}
-                low     {-40  8246 27  8469 85  8732}
+                nominal {-40 { 956.3  966.57} 27 { 963.3  994.94} 85 { 971.6 1028.32}}
+                high    {-40 {1079.1 1100.41} 27 {1087.0 1132.70} 85 {1096.4 1170.70}}
+                low     {-40 { 831.4  823.82} 27 { 837.3  848.00} 85 { 844.3  876.44}}
             }
         } \
+        resistors {
+            degeneration  {l 7.5  count 3}
+            reference     {l 7.5  count 15}
+            pmos_tap      {l 130  count 1}
+            nmos_tap      {l 310  count 1}
+        } \
         cells {
-            tail      {kind nmos  w 1.5  l 8    nf 1  current 0.5e-6}
-            top       {kind pmos  w 2.5  l 4    nf 1  current 0.5e-6}
-            bottom    {kind nmos  w 1    l 4    nf 1  current 0.5e-6}
-            pcascode  {kind pmos  w 10   l 0.5  nf 2  current {}}
-            ncascode  {kind nmos  w 4    l 0.5  nf 1  current {}}
+            tail      {kind nmos  w 1.5   l 8    nf 1  current 0.5e-6}
+            top       {kind pmos  w 2.5   l 4    nf 1  current 0.5e-6}
+            bottom    {kind nmos  w 1     l 4    nf 1  current 0.5e-6}
+            pcascode  {kind pmos  w 12.5  l 0.5  nf 2  current {}}
+            ncascode  {kind nmos  w 5     l 0.5  nf 1  current {}}
         } \
         bias {
-            pbias     {kind pmos  w 1    l 10   nf 1  current 0.5e-6}
-            nbias     {kind nmos  w 0.42 l 14   nf 1  current 0.5e-6}
+            pmos_replica  {kind pmos  w 2.5  l 0.5  nf 1  current 0.5e-6}
+            nmos_replica  {kind nmos  w 1    l 0.5  nf 1  current 0.5e-6}
         } \
         input_widths    {12 18 24 30 36} \
         input_lengths   {0.25 0.5 1} \
@@ -107,18 +120,29 @@ proc gmid::default_spec {} {
 # Corners
 # ----------------------------------------------------------------------
 
-# Value of one degeneration resistor, linear in temperature between the
-# kit's points
-proc gmid::resistor_ohms {spec corner celsius} {
-    set points [dict get $spec degeneration ohms $corner]
-    set temperatures [lmap {t r} $points {set t}]
+# One poly piece of the given length, its end and length parts each
+# linear in temperature between the kit's points
+proc gmid::resistor_ohms {spec corner celsius length} {
+    set points [dict get $spec poly ohms $corner]
+    set temperatures [lmap {t parts} $points {set t}]
     set celsius [expr {min(max($celsius, [lindex $temperatures 0]), [lindex $temperatures end])}]
-    foreach {t0 r0} [lrange $points 0 end-2] {t1 r1} [lrange $points 2 end] {
+    foreach {t0 p0} [lrange $points 0 end-2] {t1 p1} [lrange $points 2 end] {
         if {$celsius >= $t0 && $celsius <= $t1} {
-            return [expr {$r0 + ($r1 - $r0) * ($celsius - $t0) / double($t1 - $t0)}]
+            set fraction [expr {($celsius - $t0) / double($t1 - $t0)}]
+            lassign $p0 ends0 slope0
+            lassign $p1 ends1 slope1
+            set ends  [expr {$ends0 + $fraction * ($ends1 - $ends0)}]
+            set slope [expr {$slope0 + $fraction * ($slope1 - $slope0)}]
+            return [expr {$ends + $slope * $length}]
         }
     }
-    return [lindex $points 1]
+}
+
+# A named string of equal pieces in series
+proc gmid::string_ohms {spec name corner celsius} {
+    set string [dict get $spec resistors $name]
+    return [expr {[dict get $string count] \
+        * [resistor_ohms $spec $corner $celsius [dict get $string l]]}]
 }
 
 # The specification with the supply, temperature and passives of one
@@ -132,25 +156,28 @@ proc gmid::at_corner {spec name {noise ""}} {
             error "unknown corner $key"
         }
     }
-    set corner [dict get $spec corners $name]
-    set quiet  [dict get $spec corners $noise]
-    set vdd    [dict get $corner vdd]
-    set unit   [dict get $spec mim [dict get $corner cap]]
-    set count  [dict get $spec degeneration count]
+    set corner  [dict get $spec corners $name]
+    set quiet   [dict get $spec corners $noise]
+    set vdd     [dict get $corner vdd]
+    set unit    [dict get $spec mim [dict get $corner cap]]
+    set res     [dict get $corner res]
+    set celsius [dict get $corner celsius]
     dict set spec at             $name
     dict set spec noise_at       $noise
     dict set spec process        [dict get $corner process]
     dict set spec vdd            $vdd
     dict set spec vcm            [expr {$vdd / 2.0}]
-    dict set spec celsius        [dict get $corner celsius]
+    dict set spec celsius        $celsius
     dict set spec unit           $unit
     dict set spec cap_scale      [expr {$unit / [dict get $spec mim nominal]}]
-    dict set spec resistor       [expr {$count * [resistor_ohms $spec \
-        [dict get $corner res] [dict get $corner celsius]]}]
+    dict set spec resistor       [string_ohms $spec degeneration $res $celsius]
     dict set spec noise_celsius  [dict get $quiet celsius]
     dict set spec unit_noise     [dict get $spec mim [dict get $quiet cap]]
-    dict set spec resistor_noise [expr {$count * [resistor_ohms $spec \
-        [dict get $quiet res] [dict get $quiet celsius]]}]
+    dict set spec resistor_noise [string_ohms $spec degeneration \
+        [dict get $quiet res] [dict get $quiet celsius]]
+    foreach string {reference pmos_tap nmos_tap} {
+        dict set spec bias_ohms $string [string_ohms $spec $string $res $celsius]
+    }
     return $spec
 }
 
@@ -169,26 +196,22 @@ proc gmid::model {kind} {
     return [dict get $models $kind]
 }
 
-# Roles swept at their own width: every cell with a unit current
+# Every cell is swept at the width of one finger
 proc gmid::unit_roles {spec} {
-    set roles {}
-    foreach group {cells bias} {
-        dict for {role cell} [dict get $spec $group] {
-            if {[dict get $cell current] ne ""} {
-                lappend roles $role
-            }
-        }
-    }
-    return $roles
+    return [concat [dict keys [dict get $spec cells]] [dict keys [dict get $spec bias]]]
 }
 
-# {device w l} of every unit role, once each, for the table sweep
+proc gmid::finger_width {cell} {
+    return [format %g [expr {[dict get $cell w] / double([dict get $cell nf])}]]
+}
+
+# {device w l} of every role, once each, for the table sweep
 proc gmid::unit_geometries {spec} {
     set result {}
     set seen {}
     foreach role [unit_roles $spec] {
         set cell [cell $spec $role]
-        set geometry [list [model [dict get $cell kind]] [dict get $cell w] [dict get $cell l]]
+        set geometry [list [model [dict get $cell kind]] [finger_width $cell] [dict get $cell l]]
         if {$geometry ni $seen} {
             lappend seen $geometry
             lappend result {*}$geometry
@@ -490,7 +513,7 @@ proc gmid::load_corner {directory spec name} {
     }
     foreach role [unit_roles $spec] {
         set cell [cell $spec $role]
-        set stem [unit_stem [model [dict get $cell kind]] [dict get $cell w] [dict get $cell l]]
+        set stem [unit_stem [model [dict get $cell kind]] [finger_width $cell] [dict get $cell l]]
         dict set tables unit_$role [load_table [file join $directory $stem.$corner.tsv]]
     }
     dict set tables switch [load_switch [file join $directory tgate.$corner.tsv]]
@@ -1172,28 +1195,51 @@ proc gmid::cell_point {tables spec role current vds vsb} {
         [clamp [dict get $table grid_vsb] $vsb]]
 }
 
-# Gate-source voltage of a diode-connected bias cell at its unit current
-proc gmid::diode_vgs {tables spec role} {
-    set vgs 0.8
-    for {set step 0} {$step < 30} {incr step} {
-        set point [cell_point $tables $spec $role [dict get [cell $spec $role] current] $vgs 0]
-        set next [dict get $point vgs]
-        if {abs($next - $vgs) < 1e-5} {
+# Bias nodes of biasgen's two cascode branches, each carrying one unit.
+# In the vbp branch the top unit's drain (p0) sits one replica VSG above
+# vbpc, and in the CMFB reference the bottom unit's drain (n2) one replica
+# VGS below vbnc, so each unit works near its OTA counterpart's drain
+# voltage.
+proc gmid::biasgen {tables spec} {
+    set vdd [dict get $spec vdd]
+    set ohms [dict get $spec bias_ohms]
+
+    # vbp diode and vbpc tap
+    set current [dict get $spec bias pmos_replica current]
+    set p0 [expr {$vdd - 0.25}]
+    for {set step 0} {$step < 60} {incr step} {
+        set diode [cell_point $tables $spec top $current [expr {$vdd - $p0}] 0]
+        set vbp [expr {$vdd - [dict get $diode vgs]}]
+        set vbpc [expr {$vbp - $current * [dict get $ohms pmos_tap]}]
+        set replica [cell_point $tables $spec pmos_replica $current \
+            [expr {$p0 - $vbp}] [expr {$vdd - $p0}]]
+        set next [expr {$vbpc + [dict get $replica vgs]}]
+        if {abs($next - $p0) < 1e-6} {
             break
         }
-        set vgs $next
+        set p0 [expr {0.5 * ($p0 + $next)}]
     }
-    return $next
+    set p0 $next
+
+    # CMFB reference and vbnc tap
+    set current [dict get $spec bias nmos_replica current]
+    set source [expr {$current * [dict get $ohms reference]}]
+    set n2 [expr {$source + 0.25}]
+    for {set step 0} {$step < 60} {incr step} {
+        set reference [cell_point $tables $spec bottom $current [expr {$n2 - $source}] $source]
+        set vbcm [expr {$source + [dict get $reference vgs]}]
+        set vbnc [expr {$vbcm + $current * [dict get $ohms nmos_tap]}]
+        set replica [cell_point $tables $spec nmos_replica $current \
+            [expr {$vbcm - $n2}] $n2]
+        set next [expr {$vbnc - [dict get $replica vgs]}]
+        if {abs($next - $n2) < 1e-6} {
+            break
+        }
+        set n2 [expr {0.5 * ($n2 + $next)}]
+    }
+    return [dict create vbp $vbp vbpc $vbpc p0 $p0 vbcm $vbcm vbnc $vbnc n2 $next]
 }
 
-# Cascode gates and the nodes below the cascodes. With the bias "diodes"
-# each gate is a diode voltage of biasgen from its rail (wide-swing
-# cascode bias), so the fold node lies one PMOS cascode VSG below vbpc and
-# the NMOS cascode source one VGS below vbnc, both with their body effect.
-# With the bias "centred" the flow places the two nodes so that the source
-# and the cascode of each stack keep equal margins over Vdsat at the end
-# of the swing that squeezes them, and the gates are what biasgen must
-# deliver.
 # Node below a cascode whose gate is held: the fold node under the PMOS
 # cascode or the source of the NMOS cascode, with the cascode at its own
 # VDS to the output and with its body effect
@@ -1217,13 +1263,21 @@ proc gmid::cascode_node {tables spec role current gate output} {
     return [list $next $point]
 }
 
+# Cascode gates and the nodes below the cascodes. With the bias "biasgen"
+# the gates are the taps of biasgen, so the fold node lies one PMOS
+# cascode VSG below vbpc and the NMOS cascode source one VGS below vbnc,
+# both with their body effect. With the bias "centred" the flow places the
+# two nodes so that the source and the cascode of each stack keep equal
+# margins over Vdsat at the end of the swing that squeezes them, and the
+# gates are what biasgen must deliver.
 proc gmid::cascode_bias {tables spec current drop} {
     set vdd [dict get $spec vdd]
     set vcm [dict get $spec vcm]
     switch -- [dict get $spec cascode_bias] {
-        diodes {
-            set vbpc [expr {$vdd - [diode_vgs $tables $spec pbias]}]
-            set vbnc [diode_vgs $tables $spec nbias]
+        biasgen {
+            set taps [biasgen $tables $spec]
+            set vbpc [dict get $taps vbpc]
+            set vbnc [dict get $taps vbnc]
             lassign [cascode_node $tables $spec pcascode $current $vbpc $vcm] fold p3
             lassign [cascode_node $tables $spec ncascode $current $vbnc $vcm] low p4
         }
@@ -1643,9 +1697,9 @@ proc gmid::report {spec result {extra {}}} {
             [dict get $item l] $fingers [expr {[dict get $item id] / $count * 1e6}] \
             [dict get $item gmid] [dict get $item vdsat] [dict get $item vgs]]
     }
-    set degeneration [dict get $spec degeneration]
+    set degeneration [dict get $spec resistors degeneration]
     lappend lines [format "  %-14s %-4s %-14s %5d %7.2f %6.2f      %.2f kohm in series, %.2f for noise, %.0f mV" \
-        degeneration R5 res_high_po [dict get $degeneration count] [dict get $degeneration w] \
+        degeneration R5 res_high_po [dict get $degeneration count] [dict get $spec poly w] \
         [dict get $degeneration l] [expr {[dict get $spec resistor] * 1e-3}] \
         [expr {[dict get $spec resistor_noise] * 1e-3}] [expr {[dict get $result drop] * 1e3}]]
     lappend lines ""

@@ -18,7 +18,7 @@ if {[llength $names] == 0} {
     }
 }
 
-# Unit devices of the sizing specification
+# Cells of the sizing specification
 set sweep::units [gmid::unit_geometries [gmid::default_spec]]
 
 file mkdir $directory

@@ -7,14 +7,14 @@ source [file join $here gmid.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh size_ota.tcl ?-luts DIRECTORY? ?-strict 0|1? ?-netlist FILE?\
-        ?-bias centred|diodes?"
+        ?-bias biasgen|centred?"
     exit 2
 }
 
 set directory [file join [file dirname $here] build luts]
 set strict 0
 set netlist ""
-set bias centred
+set bias biasgen
 if {[llength $argv] % 2} {
     usage
 }
@@ -27,7 +27,7 @@ foreach {option value} $argv {
         default  { usage }
     }
 }
-if {![string is boolean -strict $strict] || $bias ni {centred diodes}} {
+if {![string is boolean -strict $strict] || $bias ni {biasgen centred}} {
     usage
 }
 

@@ -16,8 +16,8 @@ namespace eval sweep {
         nfet_01v8      n  {0.15 0.25 0.5 1 2 4 8}
         pfet_01v8      p  {0.15 0.25 0.5 1 2 4}
     }
-    # Cascodes at the swing ends can sit below 0.1 V and the bias diodes
-    # near 1.4 V, so the grid is dense at low VDS and reaches 1.5 V.
+    # Cascodes at the swing ends can sit below 0.1 V and the input pair
+    # near 1.2 V, so the grid is dense at low VDS and reaches 1.5 V.
     variable vds_grid {0.05 0.075 0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.7 1.0 1.5}
     variable vsb_grid {0 0.2 0.4 0.6}
     variable vgs_step 0.01
@@ -29,7 +29,7 @@ namespace eval sweep {
     variable noise_vgs  {0.25 1.5 0.05}
     variable noise_freq 1e9
 
-    # Unit devices swept at their own width, each {device w l}. The kit's
+    # Cells swept at the width of one finger, each {device w l}. The kit's
     # bins move the VGS of a narrow device by 20 to 60 mV from that of a
     # 5 um device at the same current density. luts.tcl fills the list
     # from the sizing specification.

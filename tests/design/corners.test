@@ -10,23 +10,26 @@ set spec [gmid::default_spec]
 # Passives and supply
 # ----------------------------------------------------------------------
 
-test corners-1.1 {a resistor value is linear in temperature between the kit's points} {
-    list [gmid::resistor_ohms $spec nominal 27] \
-        [near [gmid::resistor_ohms $spec nominal 56] 10072.0 1e-9] \
-        [gmid::resistor_ohms $spec high -60]
-} {9918.0 1 10983.0}
+test corners-1.1 {a poly piece is its ends plus its length, linear in temperature} {
+    # kit values: 8425.4 ohm for 7.5 um at 27 C and 364013 ohm for 310 um
+    # at high R and 85 C
+    list [near [gmid::resistor_ohms $spec nominal 27 7.5] 8425.4 0.1] \
+        [near [gmid::resistor_ohms $spec nominal 56 7.5] 8554.675 1e-6] \
+        [near [gmid::resistor_ohms $spec high -60 7.5] 9332.175 1e-6] \
+        [near [gmid::resistor_ohms $spec high 85 310] 364013 1]
+} {1 1 1 1}
 
 test corners-1.2 {tt takes 1.8 V, nominal capacitance and three nominal resistors} {
     set typical [gmid::at_corner $spec tt]
     list [dict get $typical vdd] [dict get $typical vcm] [dict get $typical unit] \
-        [near [dict get $typical resistor] [expr {3 * 9918.0}] 1e-9] \
+        [near [dict get $typical resistor] [expr {3 * 8425.35}] 1e-6] \
         [near [dict get $typical cap_scale] 1.0 1e-12]
 } {1.80 0.9 55.13e-15 1 1}
 
 test corners-1.3 {the sizing corner takes its noise at low capacitance and resistance} {
     list [dict get $spec at] [dict get $spec unit] [dict get $spec unit_noise] \
-        [near [dict get $spec resistor] [expr {3 * 11633.0}] 1e-9] \
-        [near [dict get $spec resistor_noise] [expr {3 * 8732.0}] 1e-9]
+        [near [dict get $spec resistor] [expr {3 * 9876.65}] 1e-6] \
+        [near [dict get $spec resistor_noise] [expr {3 * 7417.6}] 1e-6]
 } {ss_hot 63.71e-15 47.30e-15 1 1}
 
 test corners-1.4 {an unknown corner fails} -body {
@@ -44,13 +47,21 @@ test corners-1.5 {noise takes the temperature of its own corner} {
     set parts
 } {118.7 129.7}
 
-test corners-1.6 {every unit and bias diode is swept once at its own size} {
+test corners-1.6 {every cell is swept once at the width of one finger} {
     gmid::unit_geometries $spec
-} {nfet_01v8 1.5 8 pfet_01v8 2.5 4 nfet_01v8 1 4 pfet_01v8 1 10 nfet_01v8 0.42 14}
+} {nfet_01v8 1.5 8 pfet_01v8 2.5 4 nfet_01v8 1 4 pfet_01v8 6.25 0.5 nfet_01v8 5 0.5 pfet_01v8 2.5 0.5 nfet_01v8 1 0.5}
 
 test corners-1.7 {unit table names follow the sweep's} {
-    list [gmid::unit_stem nfet_01v8 0.42 14] [sweep::unit_name nfet_01v8 0.42 14]
-} {nfet_01v8_w0p42_l14 nfet_01v8_w0p42_l14}
+    list [gmid::unit_stem pfet_01v8 6.25 0.5] [sweep::unit_name pfet_01v8 6.25 0.5]
+} {pfet_01v8_w6p25_l0p5 pfet_01v8_w6p25_l0p5}
+
+test corners-1.8 {the bias strings take the corner's resistance} {
+    # fifteen 7.5 um pieces, and the 130 um and 310 um taps, high R at 85 C
+    set ohms [dict get $spec bias_ohms]
+    list [near [dict get $ohms reference] [expr {15 * 9876.65}] 1e-6] \
+        [near [dict get $ohms pmos_tap] 153287.4 1e-6] \
+        [near [dict get $ohms nmos_tap] 364013.4 1e-6]
+} {1 1 1}
 
 # ----------------------------------------------------------------------
 # Tables

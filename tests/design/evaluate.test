@@ -45,7 +45,7 @@ test evaluate-1.1 {device widths and currents follow the unit counts} {
         lappend currents [format %.6f [expr {[dict get $devices $name id] * 1e6}]]
     }
     list $widths $currents
-} {{18.000000 18.000000 40.000000 10.000000 4.000000 10.000000} {6.000000 3.000000 8.000000 5.000000 5.000000 5.000000}}
+} {{18.000000 18.000000 40.000000 12.500000 5.000000 10.000000} {6.000000 3.000000 8.000000 5.000000 5.000000 5.000000}}
 
 test evaluate-1.2 {beta follows the input capacitance of the evaluated pair} {
     # Cgd is zero, so Cin is the pair's Cgg, and beta2 = 37 u / (57 u + Cp + Cin)
@@ -115,22 +115,55 @@ test evaluate-2.7 {the degeneration drop comes out of the NMOS stack} {
         [near [dict get $result stacks pmos] 0.105 1e-5]
 } {1 1 1}
 
-test evaluate-2.8 {held diode gates place the nodes one cascode VGS from them} -setup {
+# Synthetic VGS rises by 0.05 V per e-fold of density. The units and the
+# replicas of biasgen all run at the density of the OTA's own cells (top
+# 0.2 A/m, bottom 0.5 A/m) at 22 tail and 16 top units, 2.5 uA a cascode.
+set tapped {tail_units 22 top_units 16 width 24 length 1}
+
+proc with_taps {changes body} {
     set saved $::spec
-    dict set ::spec cascode_bias diodes
-    dict set ::spec bias pbias w [expr {exp(-2.0)}]
-    dict set ::spec bias nbias w [expr {0.4 * exp(-2.0)}]
-} -body {
-    # Synthetic VGS rises by 0.05 V per e-fold of density. Each bias diode
-    # runs at e^2 times the density of its cascode (0.5 and 1.25 uA/um), so
-    # the fold node sits 0.1 V below vdd and the NMOS cascode source 0.1 V
-    # above ground.
-    set result [evaluate_with $plain $plain]
-    list [near [dict get $result fold_node] 1.52 1e-6] \
-        [near [dict get $result bottom_node] 0.1 1e-6]
-} -cleanup {
+    dict set ::spec cascode_bias biasgen
+    dict set ::spec bias_ohms {reference 1e5 pmos_tap 1e5 nmos_tap 2e5}
+    foreach {path value} $changes {
+        dict set ::spec {*}$path $value
+    }
+    set code [catch {uplevel 1 $body} result]
     set ::spec $saved
-} -result {1 1}
+    return -code $code $result
+}
+
+test evaluate-2.8 {the fold node lies a tap drop and a cascode VSG below vbp} {
+    # 0.5 uA through 100 kohm drops 50 mV, and the OTA's pmos cascode at
+    # e^-2 of the top unit's density has 0.1 V less VSG: 1.62 - 0.15 V
+    with_taps [list {cells pcascode w} [expr {12.5 * exp(2.0)}]] {
+        set result [evaluate_with $plain $plain $tapped]
+    }
+    list [near [dict get $result fold_node] 1.47 1e-6] \
+        [near [dict get $result bias pmos_cascode] [expr {1.57 - 0.3 - 0.05 * log(200.0)}] 1e-6]
+} {1 1}
+
+test evaluate-2.9 {the bottom node lies a tap drop above the reference's source} {
+    # The reference's 0.5 uA raises its source by 50 mV on 100 kohm, the tap
+    # adds 100 mV on 200 kohm, and the OTA's nmos cascode at e^-2 of the
+    # bottom unit's density has 0.1 V less VGS
+    with_taps [list {cells ncascode w} [expr {5.0 * exp(2.0)}]] {
+        set result [evaluate_with $plain $plain $tapped]
+    }
+    list [near [dict get $result bottom_node] 0.25 1e-6] \
+        [near [dict get $result bias nmos_cascode] [expr {0.45 + 0.05 * log(500.0)}] 1e-6]
+} {1 1}
+
+test evaluate-2.10 {each replica sets its unit's drain one VGS from the tap} {
+    # Replicas at e^-2 of their units' density: the top unit's drain sits
+    # 0.15 V under vdd and the reference unit's drain 0.2 V over its source
+    with_taps [list {bias pmos_replica w} [expr {2.5 * exp(2.0)}] \
+            {bias nmos_replica w} [expr {exp(2.0)}]] {
+        set flat [gmid::load_table [synthetic_table flat.tsv gdsid {0.01 0.01}]]
+        set nodes [gmid::biasgen [dict create nmos $flat pmos $flat] $::spec]
+    }
+    list [near [dict get $nodes p0] 1.47 1e-6] [near [dict get $nodes n2] 0.25 1e-6] \
+        [near [dict get $nodes vbcm] [expr {0.35 + 0.05 * log(500.0)}] 1e-6]
+} {1 1 1}
 
 # ----------------------------------------------------------------------
 # Checks and ranking

@@ -69,7 +69,7 @@ proc near {value expected tolerance} {
 }
 
 # Default spec with every length at 1 um, the synthetic tables' length,
-# no degeneration and a switch of 1 kohm
+# no degeneration, the centred cascode bias and a switch of 1 kohm
 proc synthetic_spec {{changes {}}} {
     set spec [gmid::default_spec]
     foreach group {cells bias} {
@@ -78,6 +78,7 @@ proc synthetic_spec {{changes {}}} {
         }
     }
     dict set spec input_lengths {1}
+    dict set spec cascode_bias centred
     dict set spec resistor 0
     dict set spec resistor_noise 0
     return [dict merge $spec $changes]

@@ -148,7 +148,7 @@ test search-2.6 {an unknown option or a garbled -strict or -bias exits 2} {
 } {2 2 2 2}
 
 test search-2.7 {a netlist is evaluated at every corner of the figure table} {
-    lassign [size -luts $directory -netlist $netlist -bias diodes] status message
+    lassign [size -luts $directory -netlist $netlist] status message
     list $status [string match "*Design of ota.spice at every corner: N = 2, P = 2,*" $message] \
         [regexp -line {^  figure +tt +ss_cold +tt_hot +ss_hot$} $message]
 } {0 1 1}

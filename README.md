@@ -147,7 +147,7 @@ Longer records and the datasheet's figures are make targets run by hand:
 
 | Target | Does |
 |---|---|
-| `make predict` | the sizing flow's figures for `cells/ota.spice` at tt, ss_cold and 85 C, biased by the diodes of biasgen, to set beside the benches |
+| `make predict` | the sizing flow's figures for `cells/ota.spice` at tt, ss_cold and 85 C, biased by the taps of biasgen, to set beside the benches |
 | `make crossings` | each block's shortest bench at the corner crossings, into `doc/crossings.rst` |
 | `make response` | the transistor filter at 5 to 400 kHz at tt beside the model, into `doc/records/response.csv` |
 | `make thd` | THD of the transistor filter at 10 kHz at tt beside the model's, into `doc/records/thd.csv` |
