@@ -941,20 +941,13 @@ proc gmid::charge_share {network previous input} {
 
 # Time to the band from an output error e0. Above SR tau the OTA slews and
 # then settles linearly from SR tau ("OTA for SC Circuits", section 13).
-# A starved OTA first spends the fold node's collapse on the slewing side
-# at the full top current, before its slewing current falls.
-proc gmid::settle_time {e0 band rate tau {collapse {}}} {
-    set linear [expr {$rate * $tau}]
+# A starved OTA slews further, down to the error given as its handover.
+proc gmid::settle_time {e0 band rate tau {handover ""}} {
+    set linear [expr {$handover eq "" ? $rate * $tau : $handover}]
     set time 0.0
     set error $e0
-    if {$error > $linear && [llength $collapse]} {
-        lassign $collapse duration early
-        set moved [expr {min($early * $duration, $error - $linear)}]
-        set time [expr {$moved / $early}]
-        set error [expr {$error - $moved}]
-    }
     if {$error > $linear} {
-        set time [expr {$time + ($error - $linear) / $rate}]
+        set time [expr {($error - $linear) / $rate}]
         set error $linear
     }
     if {$error > $band} {
@@ -963,9 +956,26 @@ proc gmid::settle_time {e0 band rate tau {collapse {}}} {
     return $time
 }
 
+# Handover error of a starved OTA in one phase. Its fold node lends the
+# output (tail - top) for as long as the OTA slews, up to the charge of a
+# whole collapse, and the handover moves from SR tau towards the residual
+# of a whole collapse in proportion. Recovery is {charge current residual}.
+proc gmid::handover {error rate tau recovery} {
+    set linear [expr {$rate * $tau}]
+    if {![llength $recovery] || $error <= $linear} {
+        return $linear
+    }
+    lassign $recovery charge current residual
+    set share 1.0
+    if {$charge > 0} {
+        set share [expr {min(1.0, $current * ($error - $linear) / $rate / $charge)}]
+    }
+    return [expr {$linear - ($linear - $residual) * $share}]
+}
+
 # Each counted phase of the settle bench's full-scale step: its output
 # step, band and settling time, and the worst of them
-proc gmid::settling {spec network beta load tau currents collapse {stretched ""}} {
+proc gmid::settling {spec network beta load tau currents recovery {stretched ""}} {
     set units [dict get $spec units]
     set gain [sc_gain $units]
     set pole [sc_pole $units]
@@ -984,7 +994,7 @@ proc gmid::settling {spec network beta load tau currents collapse {stretched ""}
         lassign [charge_share $network $previous $input] summing_node
         set error [expr {abs($summing_node) / $beta}]
         set band [expr {[dict get $spec settle_tolerance] * $step}]
-        set time [settle_time $error $band $rate $tau $collapse]
+        set time [settle_time $error $band $rate $tau [handover $error $rate $tau $recovery]]
         lappend phases [list $step $band $time]
         set worst [expr {max($worst, $time)}]
         set previous $final
@@ -1416,14 +1426,20 @@ proc gmid::evaluate {tables spec design} {
     set gmid1 [dict get $m1 gmid]
 
     # Settling of every counted phase. When the tail outweighs the top
-    # units, the fold node on the slewing side first falls to the tail
-    # node at the difference of the two currents, and the top units then
-    # carry a little more than their quiescent current.
-    set collapse {}
+    # units, the fold node on the slewing side collapses to the tail node
+    # at the start of a large phase and lends its charge to the output.
+    # Its cascode stays off until the same charge has come back from the
+    # top units, so over the two the output slews at the starved rate all
+    # the way, and the fold node recovers about as the error reaches zero
+    # (settle runs of the netlist at tt, ss_cold and ss_hot). The output
+    # still moves at the cascode current then, and the loop takes over
+    # within the fold node's time constant. The top units on the slewing
+    # side carry a little more than their quiescent current meanwhile.
+    set recovery {}
     set stretched ""
     if {$tail > $top} {
-        set duration [expr {$fold_cap * ($fold - $node) / ($tail - $top)}]
-        set collapse [list $duration [expr {$top / $load}]]
+        set recovery [list [expr {$fold_cap * ($fold - $node)}] [expr {$tail - $top}] \
+            [expr {$cascode / $load / $wp2}]]
         set role [expr {[dict exists $tables unit_top] ? "unit_top" : "pmos"}]
         set table [dict get $tables $role]
         set l [dict get $spec cells top l]
@@ -1432,7 +1448,7 @@ proc gmid::evaluate {tables spec design} {
             / [density_at_vgs $table $l [expr {$vdd - $fold}] 0 $vgs]}]
     }
     set settling [settling $spec $network $beta $load [dict get $integrate tau] \
-        $currents $collapse $stretched]
+        $currents $recovery $stretched]
 
     # Noise at the noise corner's capacitance and resistance
     set unit_low [dict get $spec unit_noise]
@@ -1469,7 +1485,7 @@ proc gmid::evaluate {tables spec design} {
         fp2 [expr {$wp2 / (2.0 * $pi)}] phase_margin [dict get $integrate pm] \
         phase_margin_hold [dict get $hold pm] \
         settle [dict get $settling worst] phases [dict get $settling phases] \
-        slew [dict get $settling rate] collapse $collapse starved [expr {$tail > $top}] \
+        slew [dict get $settling rate] recovery $recovery starved [expr {$tail > $top}] \
         gain_db $gain_db gain_centre $gain_centre gains $gains \
         loop_gain_db [expr {$gain_db + [decibel $beta]}] \
         stacks $stacks \

@@ -151,10 +151,24 @@ test network-5.2 {slewing hands over to linear settling at SR tau} {
     near [gmid::settle_time 0.5 5e-4 2e6 20e-9] [expr {230e-9 + 20e-9 * log(80)}] 1e-15
 } 1
 
-test network-5.3 {a starved OTA first slews at the full top current} {
-    # 20 ns at 4 V/us covers 80 mV, the rest as in network-5.2
-    near [gmid::settle_time 0.5 5e-4 2e6 20e-9 {20e-9 4e6}] \
-        [expr {20e-9 + 190e-9 + 20e-9 * log(80)}] 1e-15
+test network-5.3 {a starved OTA slews down to its handover error} {
+    # 0.497 V at 2 V/us, then 20 ns x ln (3 mV / 0.5 mV)
+    near [gmid::settle_time 0.5 5e-4 2e6 20e-9 3e-3] \
+        [expr {248.5e-9 + 20e-9 * log(6)}] 1e-15
+} 1
+
+test network-5.7 {an OTA that is not starved hands over at SR tau} {
+    near [gmid::handover 0.5 2e6 20e-9 {}] 0.04 1e-15
+} 1
+
+test network-5.8 {a whole collapse moves the handover to its residual} {
+    # 230 ns of slewing lend 3 uA x 230 ns = 690 fC, more than 100 fC
+    near [gmid::handover 0.5 2e6 20e-9 {100e-15 3e-6 3e-3}] 3e-3 1e-15
+} 1
+
+test network-5.9 {half a collapse moves the handover half way} {
+    # 690 fC lent of 1380 fC: 40 mV less half of 37 mV
+    near [gmid::handover 0.5 2e6 20e-9 {1380e-15 3e-6 3e-3}] 21.5e-3 1e-12
 } 1
 
 test network-5.4 {the closing switches share charge before the OTA moves} {

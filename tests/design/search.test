@@ -38,18 +38,18 @@ proc chosen {spec} {
 test search-1.1 {the search returns the least OTA current and then the least tail} {
     set least [lindex [lsort -real -index 0 [lsort -real -index 1 [passing $spec]]] 0]
     list [chosen $spec] [lindex $least 3]
-} {{tail_units 22 top_units 16 width 24 length 1} {tail_units 22 top_units 16 width 24 length 1}}
+} {{tail_units 22 top_units 14 width 24 length 1} {tail_units 22 top_units 14 width 24 length 1}}
 
 test search-1.2 {a tighter settling budget takes more top units} {
     list [dict get [chosen $spec] top_units] \
         [dict get [chosen [dict merge $spec {settle_time 330e-9}]] top_units]
-} {16 17}
+} {14 15}
 
 test search-1.3 {noise decides between equal currents} {
-    # at 400 ns without the UGF floor both input widths pass with 16 tail
-    # and 14 top units
+    # at 400 ns without the UGF floor both input widths pass with 8 tail
+    # and 7 top units
     set loose [dict merge $spec {settle_time 400e-9 fu_min 0}]
-    set candidates [lsearch -all -inline -glob [passing $loose] {* {tail_units 16 top_units 14 *}}]
+    set candidates [lsearch -all -inline -glob [passing $loose] {* {tail_units 8 top_units 7 *}}]
     set quietest [lindex [lsort -real -index 2 $candidates] 0 3]
     list [llength $candidates] [expr {[chosen $loose] eq $quietest}]
 } {2 1}
