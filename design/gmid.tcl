@@ -43,6 +43,15 @@ namespace eval gmid {
 # The OTA current budget of 17 uA (20 uA before) and the settling budget of
 # 360 ns (330 ns before) are those of the step "Current" in "BONAS
 # architecture", section 8.
+#
+# The flow reads the phase-2 loop's unity-gain frequency high. For the
+# netlist at ss and 85 C it gives 5.09 MHz, where the loop bench on the
+# extracted OTA gave 4.866 MHz (signoff sim signoff/bonas.toml loop
+# --corner ss_hot), so the UGF floor of 4.8 MHz is asked of the flow with
+# that ratio (fu_error). The trim sets the code from the supply current,
+# which the tail does not change, so the tail's own error of up to 8 %
+# (the tail trim row) comes off the bottom current alone. Settling is
+# therefore judged with the tail that much high as well (tail_error).
 proc gmid::default_spec {} {
     set spec [dict create \
         corner          ss_hot \
@@ -72,6 +81,8 @@ proc gmid::default_spec {} {
         settle_ratio    3000 \
         vod_step        0.47 \
         fu_min          4.8e6 \
+        fu_error        1.047 \
+        tail_error      0.08 \
         pole_ratio      4 \
         pm_min          60 \
         gain_min_db     60 \
@@ -906,7 +917,7 @@ proc gmid::required_fu {spec beta gmid} {
     set x [slew_ratio [dict get $spec vod_step] $beta $gmid]
     set count [settle_count $x [dict get $spec settle_ratio]]
     set fu [expr {$count / (2.0 * $pi * [dict get $spec settle_time])}]
-    return [expr {max($fu, [dict get $spec fu_min])}]
+    return [expr {max($fu, [dict get $spec fu_min] * [dict get $spec fu_error])}]
 }
 
 # Differential current of a slewing OTA. The side whose input takes the
@@ -954,6 +965,26 @@ proc gmid::settle_time {e0 band rate tau {handover ""}} {
         set time [expr {$time + $tau * log($error / $band)}]
     }
     return $time
+}
+
+# Branch currents with the tail raised by a fraction of its own, the top
+# units held by the trim
+proc gmid::tail_high {currents error} {
+    set tail [expr {[dict get $currents tail] * (1.0 + $error)}]
+    return [dict replace $currents tail $tail input [expr {$tail / 2.0}] \
+        cascode [expr {[dict get $currents top] - $tail / 2.0}]]
+}
+
+# Fold node recovery of a starved OTA as handover takes it: the charge of
+# a whole collapse, the current that lends it and the residual error
+proc gmid::recovery {currents fold_cap fold node load wp2} {
+    set tail [dict get $currents tail]
+    set top  [dict get $currents top]
+    if {$tail <= $top} {
+        return {}
+    }
+    return [list [expr {$fold_cap * ($fold - $node)}] [expr {$tail - $top}] \
+        [expr {[dict get $currents cascode] / $load / $wp2}]]
 }
 
 # Handover error of a starved OTA in one phase. Its fold node lends the
@@ -1435,20 +1466,25 @@ proc gmid::evaluate {tables spec design} {
     # still moves at the cascode current then, and the loop takes over
     # within the fold node's time constant. The top units on the slewing
     # side carry a little more than their quiescent current meanwhile.
-    set recovery {}
-    set stretched ""
-    if {$tail > $top} {
-        set recovery [list [expr {$fold_cap * ($fold - $node)}] [expr {$tail - $top}] \
-            [expr {$cascode / $load / $wp2}]]
-        set role [expr {[dict exists $tables unit_top] ? "unit_top" : "pmos"}]
-        set table [dict get $tables $role]
-        set l [dict get $spec cells top l]
-        set vgs [dict get $p2 vgs]
-        set stretched [expr {$top * [density_at_vgs $table $l [expr {$vdd - $node}] 0 $vgs]
-            / [density_at_vgs $table $l [expr {$vdd - $fold}] 0 $vgs]}]
-    }
+    set role [expr {[dict exists $tables unit_top] ? "unit_top" : "pmos"}]
+    set table [dict get $tables $role]
+    set l [dict get $spec cells top l]
+    set vgs [dict get $p2 vgs]
+    set stretched [expr {$top * [density_at_vgs $table $l [expr {$vdd - $node}] 0 $vgs]
+        / [density_at_vgs $table $l [expr {$vdd - $fold}] 0 $vgs]}]
+    set recovery [recovery $currents $fold_cap $fold $node $load $wp2]
     set settling [settling $spec $network $beta $load [dict get $integrate tau] \
-        $currents $recovery $stretched]
+        $currents $recovery [expr {[llength $recovery] ? $stretched : ""}]]
+
+    # The same with the tail at the top of its trimmed error
+    set high [tail_high $currents [dict get $spec tail_error]]
+    set settle_tail Inf
+    if {[dict get $high cascode] > 0} {
+        set recovery [recovery $high $fold_cap $fold $node $load $wp2]
+        set settle_tail [dict get [settling $spec $network $beta $load \
+            [dict get $integrate tau] $high $recovery \
+            [expr {[llength $recovery] ? $stretched : ""}]] worst]
+    }
 
     # Noise at the noise corner's capacitance and resistance
     set unit_low [dict get $spec unit_noise]
@@ -1485,7 +1521,8 @@ proc gmid::evaluate {tables spec design} {
         fp2 [expr {$wp2 / (2.0 * $pi)}] phase_margin [dict get $integrate pm] \
         phase_margin_hold [dict get $hold pm] \
         settle [dict get $settling worst] phases [dict get $settling phases] \
-        slew [dict get $settling rate] recovery $recovery starved [expr {$tail > $top}] \
+        settle_tail $settle_tail \
+        slew [dict get $settling rate] starved [expr {$tail > $top}] \
         gain_db $gain_db gain_centre $gain_centre gains $gains \
         loop_gain_db [expr {$gain_db + [decibel $beta]}] \
         stacks $stacks \
@@ -1516,11 +1553,13 @@ proc gmid::checks {spec result} {
     }
     set stack [tcl::mathfunc::min {*}[dict values [dict get $result stacks]]]
     set pole_ratio [expr {[dict get $result fp2] / [dict get $result fu]}]
+    set floor [expr {[dict get $spec fu_min] * [dict get $spec fu_error]}]
 
     # name            value                                 limit                          sense
     set rows [list \
         settle        [dict get $result settle]             [dict get $spec settle_time]   max \
-        ugf           [dict get $result fu]                 [dict get $spec fu_min]        min \
+        settle_tail   [dict get $result settle_tail]        [dict get $spec settle_time]   max \
+        ugf           [dict get $result fu]                 $floor                         min \
         pole_ratio    $pole_ratio                           [dict get $spec pole_ratio]    min \
         phase_margin  [dict get $result phase_margin]       [dict get $spec pm_min]        min \
         gain_db       [dict get $result gain_db]            [dict get $spec gain_min_db]   min \
@@ -1746,6 +1785,8 @@ proc gmid::report {spec result {extra {}}} {
         "slew rate"               [format "%.2f V/us (%s)" [expr {[dict get $result slew] * 1e-6}] $slewing] \
         "settling"                [format "%.1f ns (%s)" [expr {[dict get $result settle] * 1e9}] \
                                       [join [lmap phase [dict get $result phases] {format %.0f [expr {[lindex $phase 2] * 1e9}]}] ", "]] \
+        "settling, tail high"     [format "%.1f ns (tail %.0f %% high)" [expr {[dict get $result settle_tail] * 1e9}] \
+                                      [expr {[dict get $spec tail_error] * 100}]] \
         "OTA gain, swing ends"    [format "%.1f dB differential (a side low %.1f, centre %.1f, high %.1f)" [dict get $result gain_db] $gain_low $gain_mid $gain_high] \
         "DC loop gain"            [format "%.1f dB" [dict get $result loop_gain_db]] \
         "fold, bottom node"       [format "%.3f V, %.3f V" [dict get $result fold_node] [dict get $result bottom_node]] \
@@ -1798,6 +1839,7 @@ proc gmid::report {spec result {extra {}}} {
     # name          scale  unit
     set units {
         settle        {1e9   ns}
+        settle_tail   {1e9   ns}
         ugf           {1e-6  MHz}
         pole_ratio    {1     x}
         phase_margin  {1     deg}
@@ -1835,6 +1877,7 @@ proc gmid::figure_table {results} {
         "Loop UGF, ph1 (MHz)"        fu_hold               1e-6
         "Phase margin, ph2 (deg)"    phase_margin          1
         "Settling (ns)"              settle                1e9
+        "Settling, tail high (ns)"   settle_tail           1e9
         "Noise (uV rms)"             {noise total}         1e6
     } {
         set line [format "  %-28s" $label]

@@ -170,7 +170,7 @@ test evaluate-2.10 {each replica sets its unit's drain one VGS from the tap} {
 # ----------------------------------------------------------------------
 
 proc fake_result {stacks noise} {
-    return [dict create settle 350e-9 fu 5e6 fp2 40e6 \
+    return [dict create settle 350e-9 settle_tail 355e-9 fu 5e6 fp2 40e6 \
         phase_margin 80 gain_db 65 stacks $stacks room_cold 0.1 room 0.2 \
         noise [dict create total $noise] total 16e-6]
 }
@@ -185,7 +185,7 @@ proc verdicts {result} {
 
 test evaluate-3.1 {every check passes inside its limit} {
     verdicts [fake_result {pmos 0.1 nmos 0.12} 240e-6]
-} {settle 1 ugf 1 pole_ratio 1 phase_margin 1 gain_db 1 swing 1 input_room 1 noise 1 current 1}
+} {settle 1 settle_tail 1 ugf 1 pole_ratio 1 phase_margin 1 gain_db 1 swing 1 input_room 1 noise 1 current 1}
 
 test evaluate-3.2 {a short PMOS stack fails the swing} {
     dict get [verdicts [fake_result {pmos -0.01 nmos 0.12} 240e-6]] swing
@@ -205,6 +205,21 @@ test evaluate-3.5 {a UGF below the 4.8 MHz floor fails} {
     set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {fu 4.7e6}]
     lindex [lsearch -inline -index 0 [gmid::checks $local $result] ugf] 4
 } 0
+
+test evaluate-3.12 {the UGF floor carries the flow's own error} {
+    # 4.8 MHz x 1.047 = 5.026 MHz
+    set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {fu 5.0e6}]
+    set known [dict merge $spec {fu_min 4.8e6 fu_error 1.047}]
+    set plain [dict merge $spec {fu_min 4.8e6 fu_error 1.0}]
+    set row [lsearch -inline -index 0 [gmid::checks $known $result] ugf]
+    list [near [lindex $row 2] 5.0256e6 1.0] [lindex $row 4] \
+        [lindex [lsearch -inline -index 0 [gmid::checks $plain $result] ugf] 4]
+} {1 0 1}
+
+test evaluate-3.13 {settling with the tail high fails on its own} {
+    set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {settle_tail 361e-9}]
+    list [dict get [verdicts $result] settle] [dict get [verdicts $result] settle_tail]
+} {1 0}
 
 test evaluate-3.11 {settling and current fail just past 360 ns and 17 uA} {
     set over [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {settle 361e-9 total 17.5e-6}]

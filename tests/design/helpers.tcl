@@ -69,7 +69,8 @@ proc near {value expected tolerance} {
 }
 
 # Default spec with every length at 1 um, the synthetic tables' length,
-# no degeneration, the centred cascode bias and a switch of 1 kohm
+# no degeneration, the centred cascode bias, a switch of 1 kohm and
+# neither the flow's UGF error nor a tail error
 proc synthetic_spec {{changes {}}} {
     set spec [gmid::default_spec]
     foreach group {cells bias} {
@@ -79,6 +80,8 @@ proc synthetic_spec {{changes {}}} {
     }
     dict set spec input_lengths {1}
     dict set spec cascode_bias centred
+    dict set spec fu_error 1.0
+    dict set spec tail_error 0.0
     dict set spec resistor 0
     dict set spec resistor_noise 0
     return [dict merge $spec $changes]

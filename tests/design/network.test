@@ -93,8 +93,8 @@ test network-3.3 {required UGF in the small-signal case} {
 } 1
 
 test network-3.4 {required UGF never falls below the floor} {
-    set local [dict merge $spec {vod_step 0.001 fu_min 9e6}]
-    near [gmid::required_fu $local 0.6 20] 9e6 1e-6
+    set local [dict merge $spec {vod_step 0.001 fu_min 9e6 fu_error 1.05}]
+    near [gmid::required_fu $local 0.6 20] 9.45e6 1e-6
 } 1
 
 # One pole: C2 = Cs = CL = 1 pF, Cs 0.1 pF, gm 100 uS, so

@@ -70,5 +70,10 @@ test units-2.2 {an OTA with the tail under its top units slews with the tail} {
     near [gmid::slew_current [gmid::branch_currents $spec 12 16]] 6e-6 1e-15
 } 1
 
+test units-2.3 {a tail 8 % high comes off the cascode current alone} {
+    # 22 tail and 16 top units: 11.88 uA tail, 8 - 5.94 = 2.06 uA a cascode
+    microamps [gmid::tail_high [gmid::branch_currents $spec 22 16] 0.08]
+} {tail 11.880 input 5.940 top 8.000 cascode 2.060 total 16.000 bottom_units 5}
+
 remove_scratch
 cleanupTests
