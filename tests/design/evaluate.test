@@ -45,7 +45,7 @@ test evaluate-1.1 {device widths and currents follow the unit counts} {
         lappend currents [format %.6f [expr {[dict get $devices $name id] * 1e6}]]
     }
     list $widths $currents
-} {{18.000000 18.000000 40.000000 10.000000 4.000000 10.000000} {6.000000 3.000000 8.000000 5.000000 5.000000 5.000000}}
+} {{18.000000 18.000000 40.000000 12.500000 5.000000 10.000000} {6.000000 3.000000 8.000000 5.000000 5.000000 5.000000}}
 
 test evaluate-1.2 {beta follows the input capacitance of the evaluated pair} {
     # Cgd is zero, so Cin is the pair's Cgg, and beta2 = 37 u / (57 u + Cp + Cin)
@@ -115,29 +115,62 @@ test evaluate-2.7 {the degeneration drop comes out of the NMOS stack} {
         [near [dict get $result stacks pmos] 0.105 1e-5]
 } {1 1 1}
 
-test evaluate-2.8 {held diode gates place the nodes one cascode VGS from them} -setup {
+# Synthetic VGS rises by 0.05 V per e-fold of density. The units and the
+# replicas of biasgen all run at the density of the OTA's own cells (top
+# 0.2 A/m, bottom 0.5 A/m) at 22 tail and 16 top units, 2.5 uA a cascode.
+set tapped {tail_units 22 top_units 16 width 24 length 1}
+
+proc with_taps {changes body} {
     set saved $::spec
-    dict set ::spec cascode_bias diodes
-    dict set ::spec bias pbias w [expr {exp(-2.0)}]
-    dict set ::spec bias nbias w [expr {0.4 * exp(-2.0)}]
-} -body {
-    # Synthetic VGS rises by 0.05 V per e-fold of density. Each bias diode
-    # runs at e^2 times the density of its cascode (0.5 and 1.25 uA/um), so
-    # the fold node sits 0.1 V below vdd and the NMOS cascode source 0.1 V
-    # above ground.
-    set result [evaluate_with $plain $plain]
-    list [near [dict get $result fold_node] 1.52 1e-6] \
-        [near [dict get $result bottom_node] 0.1 1e-6]
-} -cleanup {
+    dict set ::spec cascode_bias biasgen
+    dict set ::spec bias_ohms {reference 1e5 pmos_tap 1e5 nmos_tap 2e5}
+    foreach {path value} $changes {
+        dict set ::spec {*}$path $value
+    }
+    set code [catch {uplevel 1 $body} result]
     set ::spec $saved
-} -result {1 1}
+    return -code $code $result
+}
+
+test evaluate-2.8 {the fold node lies a tap drop and a cascode VSG below vbp} {
+    # 0.5 uA through 100 kohm drops 50 mV, and the OTA's pmos cascode at
+    # e^-2 of the top unit's density has 0.1 V less VSG: 1.62 - 0.15 V
+    with_taps [list {cells pcascode w} [expr {12.5 * exp(2.0)}]] {
+        set result [evaluate_with $plain $plain $tapped]
+    }
+    list [near [dict get $result fold_node] 1.47 1e-6] \
+        [near [dict get $result bias pmos_cascode] [expr {1.57 - 0.3 - 0.05 * log(200.0)}] 1e-6]
+} {1 1}
+
+test evaluate-2.9 {the bottom node lies a tap drop above the reference's source} {
+    # The reference's 0.5 uA raises its source by 50 mV on 100 kohm, the tap
+    # adds 100 mV on 200 kohm, and the OTA's nmos cascode at e^-2 of the
+    # bottom unit's density has 0.1 V less VGS
+    with_taps [list {cells ncascode w} [expr {5.0 * exp(2.0)}]] {
+        set result [evaluate_with $plain $plain $tapped]
+    }
+    list [near [dict get $result bottom_node] 0.25 1e-6] \
+        [near [dict get $result bias nmos_cascode] [expr {0.45 + 0.05 * log(500.0)}] 1e-6]
+} {1 1}
+
+test evaluate-2.10 {each replica sets its unit's drain one VGS from the tap} {
+    # Replicas at e^-2 of their units' density: the top unit's drain sits
+    # 0.15 V under vdd and the reference unit's drain 0.2 V over its source
+    with_taps [list {bias pmos_replica w} [expr {2.5 * exp(2.0)}] \
+            {bias nmos_replica w} [expr {exp(2.0)}]] {
+        set flat [gmid::load_table [synthetic_table flat.tsv gdsid {0.01 0.01}]]
+        set nodes [gmid::biasgen [dict create nmos $flat pmos $flat] $::spec]
+    }
+    list [near [dict get $nodes p0] 1.47 1e-6] [near [dict get $nodes n2] 0.25 1e-6] \
+        [near [dict get $nodes vbcm] [expr {0.35 + 0.05 * log(500.0)}] 1e-6]
+} {1 1 1}
 
 # ----------------------------------------------------------------------
 # Checks and ranking
 # ----------------------------------------------------------------------
 
 proc fake_result {stacks noise} {
-    return [dict create settle 350e-9 fu 5e6 fp2 40e6 \
+    return [dict create settle 350e-9 settle_tail 355e-9 fu 5e6 fp2 40e6 \
         phase_margin 80 gain_db 65 stacks $stacks room_cold 0.1 room 0.2 \
         noise [dict create total $noise] total 16e-6]
 }
@@ -152,7 +185,7 @@ proc verdicts {result} {
 
 test evaluate-3.1 {every check passes inside its limit} {
     verdicts [fake_result {pmos 0.1 nmos 0.12} 240e-6]
-} {settle 1 ugf 1 pole_ratio 1 phase_margin 1 gain_db 1 swing 1 input_room 1 noise 1 current 1}
+} {settle 1 settle_tail 1 ugf 1 pole_ratio 1 phase_margin 1 gain_db 1 swing 1 input_room 1 noise 1 current 1}
 
 test evaluate-3.2 {a short PMOS stack fails the swing} {
     dict get [verdicts [fake_result {pmos -0.01 nmos 0.12} 240e-6]] swing
@@ -172,6 +205,21 @@ test evaluate-3.5 {a UGF below the 4.8 MHz floor fails} {
     set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {fu 4.7e6}]
     lindex [lsearch -inline -index 0 [gmid::checks $local $result] ugf] 4
 } 0
+
+test evaluate-3.12 {the UGF floor carries the flow's own error} {
+    # 4.8 MHz x 1.047 = 5.026 MHz
+    set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {fu 5.0e6}]
+    set known [dict merge $spec {fu_min 4.8e6 fu_error 1.047}]
+    set plain [dict merge $spec {fu_min 4.8e6 fu_error 1.0}]
+    set row [lsearch -inline -index 0 [gmid::checks $known $result] ugf]
+    list [near [lindex $row 2] 5.0256e6 1.0] [lindex $row 4] \
+        [lindex [lsearch -inline -index 0 [gmid::checks $plain $result] ugf] 4]
+} {1 0 1}
+
+test evaluate-3.13 {settling with the tail high fails on its own} {
+    set result [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {settle_tail 361e-9}]
+    list [dict get [verdicts $result] settle] [dict get [verdicts $result] settle_tail]
+} {1 0}
 
 test evaluate-3.11 {settling and current fail just past 360 ns and 17 uA} {
     set over [dict merge [fake_result {pmos 0.1 nmos 0.1} 1e-6] {settle 361e-9 total 17.5e-6}]
