@@ -2,6 +2,8 @@
 #  measure.tcl    waveform and loop measurements for the benches
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] .. tools complex.tcl]
+
 namespace eval measure {
     variable pi       3.14159265358979323846
     variable largest  1.7976931348623157e308
@@ -700,27 +702,6 @@ proc measure::Solve3 {matrix vector} {
 #  Loop gain
 # ----------------------------------------------------------------------------
 
-proc measure::Add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc measure::Subtract {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-
-proc measure::Multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc measure::Divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
-}
-
 # Probe polarity. The loop is cut between the driver output (node x) and the
 # load (node y). The series source has its positive terminal on x, and the
 # shunt source drives current from ground into x:
@@ -735,13 +716,13 @@ proc measure::tian {vvi ivi vii iii} {
     foreach name {vvi ivi vii iii} {
         set $name [Complex [set $name] $name]
     }
-    set product [Subtract [Multiply $ivi $vii] [Multiply $vvi $iii]]
-    set x [Add [Add $product $product] [Add $vvi $iii]]
-    set rest [Subtract {1.0 0.0} $x]
+    set product [complex::subtract [complex::multiply $ivi $vii] [complex::multiply $vvi $iii]]
+    set x [complex::add [complex::add $product $product] [complex::add $vvi $iii]]
+    set rest [complex::subtract {1.0 0.0} $x]
     if {[lindex $rest 0] == 0 && [lindex $rest 1] == 0} {
         Fail "probe quantities give an infinite return ratio"
     }
-    return [Divide $x $rest]
+    return [complex::divide $x $rest]
 }
 
 proc measure::phase_margin {freqs T} {
@@ -919,7 +900,7 @@ proc measure::capacitance {frequency voltage current} {
     if {$frequency <= 0} {
         Fail "frequency must be positive, got $frequency"
     }
-    set admittance [Divide [Complex $current current] [Complex $voltage voltage]]
+    set admittance [complex::divide [Complex $current current] [Complex $voltage voltage]]
     lassign $admittance conductance susceptance
     set capacitance [expr {$susceptance / (2.0 * $pi * $frequency)}]
     if {$capacitance <= 0} {

@@ -2,6 +2,8 @@
 # gmid.tcl  gm/ID tables and folded-cascode OTA sizing arithmetic
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] .. tools complex.tcl]
+
 namespace eval gmid {
     variable boltzmann 1.380649e-23
     variable pi        3.14159265358979
@@ -769,34 +771,14 @@ proc gmid::load_hold {spec unit beta cself} {
 # Loop
 # ----------------------------------------------------------------------
 
-# Complex numbers are {re im} pairs
-proc gmid::complex_add {a b} {
-    lassign $a x y
-    lassign $b u v
-    return [list [expr {$x + $u}] [expr {$y + $v}]]
-}
-
-proc gmid::complex_multiply {a b} {
-    lassign $a x y
-    lassign $b u v
-    return [list [expr {$x * $u - $y * $v}] [expr {$x * $v + $y * $u}]]
-}
-
-proc gmid::complex_divide {a b} {
-    lassign $a x y
-    lassign $b u v
-    set d [expr {$u * $u + $v * $v}]
-    return [list [expr {($x * $u + $y * $v) / $d}] [expr {($y * $u - $x * $v) / $d}]]
-}
-
 proc gmid::admittance {s c {g 0.0}} {
-    return [complex_add [list $g 0.0] [complex_multiply $s [list $c 0.0]]]
+    return [complex::add [list $g 0.0] [complex::multiply $s [list $c 0.0]]]
 }
 
 # A capacitor in series with a resistance
 proc gmid::series {s c r} {
-    set impedance [complex_add [list $r 0.0] [complex_divide {1.0 0.0} [admittance $s $c]]]
-    return [complex_divide {1.0 0.0} $impedance]
+    set impedance [complex::add [list $r 0.0] [complex::divide {1.0 0.0} [admittance $s $c]]]
+    return [complex::divide {1.0 0.0} $impedance]
 }
 
 # Element values of the differential half circuit around the OTA
@@ -820,20 +802,20 @@ proc gmid::return_ratio {network phase gm wp2 gout s} {
     set yo [admittance $s [set output$phase] $gout]
     if {$phase == 2} {
         set plate [admittance $s $bottom [expr {2.0 / $ron}]]
-        set sample [complex_divide {1.0 0.0} [complex_add \
-            [complex_divide {1.0 0.0} [series $s $c1 $ron]] \
-            [complex_divide {1.0 0.0} $plate]]]
-        set yf [complex_add [admittance $s $c2] [series $s $c3 [expr {2.0 * $ron}]]]
-        set ys [complex_add [admittance $s $summing] $sample]
+        set sample [complex::divide {1.0 0.0} [complex::add \
+            [complex::divide {1.0 0.0} [series $s $c1 $ron]] \
+            [complex::divide {1.0 0.0} $plate]]]
+        set yf [complex::add [admittance $s $c2] [series $s $c3 [expr {2.0 * $ron}]]]
+        set ys [complex::add [admittance $s $summing] $sample]
     } else {
         set yf [admittance $s $c2]
         set ys [admittance $s $summing]
     }
-    set transconductance [complex_divide [list $gm 0.0] \
-        [complex_add {1.0 0.0} [complex_multiply $s [list [expr {1.0 / $wp2}] 0.0]]]]
-    set denominator [complex_add [complex_multiply $yo [complex_add $ys $yf]] \
-        [complex_multiply $yf $ys]]
-    return [complex_multiply $transconductance [complex_divide $yf $denominator]]
+    set transconductance [complex::divide [list $gm 0.0] \
+        [complex::add {1.0 0.0} [complex::multiply $s [list [expr {1.0 / $wp2}] 0.0]]]]
+    set denominator [complex::add [complex::multiply $yo [complex::add $ys $yf]] \
+        [complex::multiply $yf $ys]]
+    return [complex::multiply $transconductance [complex::divide $yf $denominator]]
 }
 
 # 1 + T(-sigma), real on the negative real axis, or nothing at a pole of T
