@@ -10,8 +10,9 @@ low-power narrowband receiver. It is a fully differential, first-order,
 active switched-capacitor lowpass with a gain of 2 (6.02 dB) and a corner
 of 50 kHz at a 1 MHz clock. It drives the converter's 1 pF per side, and
 its output is valid at the end of phase 1, when the converter samples it.
-It is built on sky130A with 1.8 V devices and draws 32.0 uA after trim at
-tt (section 3, extracted OTA).
+It is built on sky130A with 1.8 V devices and draws 19.9 uA after trim at
+tt, of which the OTA takes 16 uA, the bias generator 2.5 uA and the clock
+generator 1.4 uA (section 3, extracted OTA).
 
 C1 samples the input on its bottom plate in phase 1. In phase 2 the
 bottom plates of both sides are joined, so the differential charge moves
@@ -166,7 +167,16 @@ are drawn by ``make plots`` (tools/plots.tcl with gnuplot).
 
 .. figure:: plots/noise.png
 
-   Output noise at 85 C at each corner with its parts.
+   Output noise at 85 C at each corner's process and supply, with its
+   parts. The corners ss_cold and ss_hot run at the same conditions there.
+
+.. figure:: plots/slewing.png
+
+   The first integration phase after the full-scale step at ss_cold. The
+   tail (11 uA) is larger than one side's top current (8 uA), so the
+   input device of the slewing side takes all that its top units give, its
+   cascode turns off and the output slews at about 4 V/us before it
+   settles linearly.
 
 .. figure:: plots/trim.png
 
@@ -184,12 +194,15 @@ script trim/trim.tcl returns the code:
 .. code-block:: text
 
     tclsh trim/trim.tcl IDD0 IDD15
-    tclsh trim/trim.tcl -target 17.85e-6 2.49e-5 4.27e-5
+    tclsh trim/trim.tcl -target 10.57e-6 1.56e-5 2.62e-5
 
 Readings are in amperes. The difference idd15 - idd0 is proportional to the
 reference current, and the DAC gain is (20 + code)/26, so the code is
 round(26 target / (idd15 - idd0) - 20), clipped to 0 to 15. The target is
-17.85 uA, the difference of the typical design at the nominal reference.
+10.57 uA, the difference of the typical design at the nominal reference.
+It is kept in trim/design.tcl beside the design's tail current of 11 uA,
+from which the tail-current bench and the bench of the OTA alone take
+their targets.
 A difference outside 0.70 to 1.35 of the target is refused, because it
 points to a dead bit or a wrong reading rather than to the reference
 spread. Every bench of the sign-off applies the same procedure before it
@@ -199,15 +212,24 @@ measures.
 ============
 
 The OTA with its common-mode feedback is drawn by layout/ota.tcl from the
-PDK's device generators in Magic (``make layout``). The input pair is
-common-centroid, the current-source units are interdigitated, and every
-row ends in dummies. In the CI run of commit c07e248 on 2026-12-25 the
-configuration signoff/ota.toml ended in SIGNOFF PASS: no DRC violation in
-the kit's KLayout deck and in Magic's full rules, 58 devices and 20 ports
-matched by LVS against cells/ota.spice, a cell of 74.9 um by 65.5 um
-(4900 um2), and 517 fF of wiring capacitance in the extracted netlist. In
-the same run its one row, the phase-2 loop unity-gain frequency of the OTA
-alone, read 5.93 MHz at ss_hot against at least 4.8 MHz.
+PDK's device generators in Magic (``make layout``). The unit counts and
+sizes are the numbers at the head of the script. The input pair is
+common-centroid, the current-source units are interdigitated in ABBA
+groups across four rows of top units and one row of bottom units, the
+tail units fill four rows, and every row ends in dummies. Each half of the
+CMFB lies on the side of the output that it senses, and every port ends on
+the cell's outline, with inp, outn and sensen on the left edge mirrored by
+inn, outp and sensep on the right. Each clock runs beside its complement
+between the CMFB switches, and no clock line passes the bottom-unit row.
+
+In the CI run of commit 81b740b on 2026-12-25 the configuration
+signoff/ota.toml ended in SIGNOFF PASS: no DRC violation in the kit's
+KLayout deck and in Magic's full rules, 96 devices and 20 ports matched by
+LVS against cells/ota.spice, a cell of 75.0 um by 83.6 um (6275 um2), and
+822 fF of wiring capacitance in the extracted netlist. In the same run its
+one row, the phase-2 loop unity-gain frequency of the OTA alone, read
+6.17 MHz at tt, 6.96 MHz at ss_cold, 5.19 MHz at ss_hot and 5.89 MHz at
+ff_hot, against at least 4.8 MHz.
 
 .. figure:: ota_layout.png
 
@@ -238,13 +260,13 @@ capacitance with the OTA drains held. It then runs the model in Icarus
 and the transistor filter at 10 kHz, and compares the gains.
 
 The table below holds the parameters and figures that the model bench
-printed at each corner in the CI run of commit c07e248 on 2026-12-25, read
+printed at each corner in the CI run of commit 81b740b on 2026-12-25, read
 from spec/model/CORNER/command.log of that run. The OTA is the extracted
 netlist and the other blocks are schematic. The OTA gain is the slope of
 the summing-node transfer at zero output, and the fit residue is the rms
 error of the fifth-order fit over the swing.
 
-.. list-table:: Model parameters and figures, the CI run of commit c07e248 on 2026-12-25
+.. list-table:: Model parameters and figures, the CI run of commit 81b740b on 2026-12-25
    :header-rows: 1
 
    * - Figure
@@ -260,71 +282,74 @@ error of the fifth-order fit over the swing.
      - 946, 1277, 473
      - fF
    * - Summing-node capacitance CP
-     - 144.9
-     - 139.0
-     - 142.3
-     - 143.7
+     - 167.6
+     - 157.7
+     - 164.5
+     - 166.9
      - fF
    * - OTA DC gain at zero output
-     - 71.12
-     - 70.51
-     - 69.93
-     - 70.52
+     - 72.43
+     - 72.19
+     - 71.41
+     - 71.80
      - dB
    * - Residue of the transfer fit
+     - 0.03
      - 0.08
-     - 0.23
-     - 2.87
-     - 0.04
+     - 0.69
+     - 0.01
      - uV rms
    * - Loop unity-gain frequency, ph1 and ph2
-     - 15.88, 6.87
-     - 18.23, 9.34
-     - 13.60, 5.66
-     - 14.33, 6.50
+     - 13.41, 5.93
+     - 15.39, 7.15
+     - 11.58, 4.87
+     - 11.72, 5.43
      - MHz
    * - Slew rate
-     - 5.07
-     - 4.77
-     - 4.65
-     - 5.53
+     - 2.32
+     - 2.29
+     - 2.16
+     - 2.38
      - V/us
    * - Trim code
      - 6
      - 7
      - 6
-     - 6
-     -
+     - 5
+     - 
    * - Gain at 10 kHz, transistors
-     - 5.8499
-     - 5.8555
-     - 5.8505
-     - 5.8512
+     - 5.8482
+     - 5.8537
+     - 5.8483
+     - 5.8523
      - dB
    * - Gain at 10 kHz, model
-     - 5.8452
-     - 5.8446
-     - 5.8437
-     - 5.8448
+     - 5.8463
+     - 5.8461
+     - 5.8453
+     - 5.8459
      - dB
    * - Gain error, model against transistors
-     - 0.0047
-     - 0.0110
-     - 0.0068
+     - 0.0018
+     - 0.0076
+     - 0.0030
      - 0.0064
      - dB
    * - THD at 10 kHz, 0.8 Vpp, model
-     - -96.00
-     - -92.53
-     - -82.68
-     - -97.89
+     - -101.03
+     - -97.53
+     - -90.61
+     - -102.35
      - dBc
 
 The model's distortion is worst at ss_hot, where the OTA's transfer bends
-most over the swing (the largest fit residue). The planted fault of the
-damping array, C3 built from 9 units instead of 10, moved the model's gain
-at 10 kHz to 6.724 to 6.727 dB at the four corners in the same run, outside
-the 5.55 to 6.15 dB of the function row, and was caught by the model bench.
+most over the swing (the largest fit residue). The slew rate is
+lower than in the earlier 24 uA design, because the tail is larger than
+one side's top current and the slewing side's cascode starves (section 4). The planted fault
+of the damping array, C3 built from 9 units instead of 10, moved the
+model's gain at 10 kHz to 6.727 to 6.728 dB at the four corners in the
+same run, outside the 5.55 to 6.15 dB of the function row, and was caught
+by the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -358,18 +383,18 @@ target.
      - Transistors
      - Model
    * - tt
-     - -81.4 dBc
-     - -96.0 dBc
+     - -79.95 dBc
+     - -101.03 dBc
 
-The model reads 14.6 dB less distortion than the transistors, whose
-distortion is almost all third harmonic (about 65 uV on a 0.78 V output).
-Both meet the stretch goal of -60 dBc. The model's only nonlinear element
-is the OTA's DC transfer, and its arrays are linear as the PDK's MIM model
-is.
+The model reads 21.1 dB less distortion than the transistors. Both meet the
+stretch goal of -60 dBc. The record was made at commit 401f5ff. The model's
+only nonlinear element is the OTA's DC transfer, and its arrays are linear
+as the PDK's MIM model is.
 
-The cause was looked for with the same command on scratch copies of the
-sources at commit c07e248 (the netlists, benches and OTA layout of the
-record above are the same there), each with one change. A switch was made
+The cause was looked for on the earlier design of commit c07e248, with a
+24 uA OTA and switches a quarter narrower, where the transistors read
+-81.4 dBc and the model -96.0 dBc. The same command ran on scratch copies
+of the sources at that commit, each with one change. A switch was made
 four times wider by three more instances in parallel with it. Each run took
 490 to 870 CPU-seconds; none is kept in doc/records.
 
@@ -426,8 +451,12 @@ feedthrough.
 
 The model moves charge at the phase level and holds no switch, so it cannot
 show this error, and its THD at the other corners is optimistic by a like
-amount. A smaller s5, or s5 as a single NMOS at the summing node's common
-mode, would lower the charge; neither has been tried.
+amount. The present record reads more distortion than the earlier one.
+Both the switches (a quarter wider, design notes, section 14) and the OTA
+changed between the two, and no run has separated their shares. A smaller
+s5, or s5 as a single NMOS at the
+summing node's common mode, would lower the charge; neither has been
+tried.
 
 8 What is not verified
 ======================
@@ -449,6 +478,8 @@ The following were not simulated or are covered only in part.
 * The crossings of supply, temperature and passives against transistors
   run outside CI (``make crossings``, doc/crossings.rst).
 * Mismatch is run with 10 seeds on the DC gain and 20 on the tail current.
-  Offset, settling and noise are not run over mismatch.
+  Offset, settling and noise are not run over mismatch, although a tail
+  error reaches the bottom current 2.2 times over (design notes, section
+  16), and settling depends on that current.
 * Supply rejection, input common mode beyond +-0.1 V, clock frequencies
   other than 1 MHz, and charge injection in the model are not covered.

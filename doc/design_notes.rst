@@ -44,7 +44,7 @@ differential output by about 0.2 mV within 1 ns. The band of the last
 counted phase is 90 uV.
 
 Fix: a phase ends where ph2e starts to fall (90 % of the supply). The same
-run then reads 328 ns.
+run then reads 328 ns. Section 18 moves the end to 99 % of the supply.
 
 4 Non-steady start of the held-sample benches
 =============================================
@@ -72,7 +72,8 @@ whole run still used 15.42 uA, and its trimmed tail currents sat 1.5 to 3 %
 low on average, with a worst error of 7.4 % at ss_cold against the limit
 of 8 %. With the target read from the design, the worst error in the CI
 run of 2026-12-25 on commit cd7acf5 is 6.0 %, at ss_cold, where the DAC units and the tail units see less
-drain voltage than their diodes and give 2 to 3 % less current.
+drain voltage than their diodes and give 2 to 3 % less current. The
+design at 20 uA keeps the target in trim/design.tcl (section 19).
 
 6 Sizing flow against simulation
 ================================
@@ -88,7 +89,8 @@ it adds the slewing of the largest step to the accuracy of the smallest
 counted phase. The flow's OTA gain at the swing ends, 57 dB at ss 85 C, is
 below the plan's 60 dB budget, while the step bench of the CI run of
 2026-12-25 on commit cd7acf5 reads a DC gain of 6.01 to 6.03 dB at every
-corner and a worst settling of 277 ns.
+corner and a worst settling of 277 ns. Section 20 corrects the flow's
+models against simulation.
 
 7 Bias generator current
 ========================
@@ -98,7 +100,8 @@ the vbp diode, the branch that feeds the tail diode and the branch that
 feeds the CMFB reference are each one top unit at 2 uA, and the two
 cascode-bias branches add 0.5 uA each. The units keep the mirror ratios
 exact at every corner (note 1). The supply current after trim is 31.9 uA
-at tt against the limit of 40 uA (the same CI run).
+at tt against the limit of 40 uA (the same CI run). Section 19 brings the
+bias generator to 2.5 uA.
 
 8 Noise margin at 85 C
 ======================
@@ -395,3 +398,116 @@ low corner.
 
 The production trim's supply step of the new design is 10.57 uA at tt, read
 from the supply bench's trim line on the extracted OTA.
+
+20 Sizing flow against simulation at 16 uA
+==========================================
+
+The flow printed FAIL in every run: its OTA gain at the swing ends read
+57.4 dB against a budget of 60 dB, where the simulated OTA reads 70 to
+71 dB, and it refused any tail larger than a side's top current. Its
+figures were set beside the benches' for the design in cells/ota.spice,
+and each model that differed by more than 3 dB of gain, 10 % of frequency
+or settling time, or 5 % of noise was corrected.
+
+* The unit tables were scaled from 5 um wide devices, which the kit's
+  model bins put 20 to 60 mV off in VGS for these narrow units. Every unit,
+  cascode and replica now has tables at its own finger width.
+* The top and bottom source nodes sat at a fixed 0.2 V. They now follow
+  the bias generator as built, with the cascode gates tapped off its
+  branches, and are solved again at each swing end.
+* The gain at the swing ends was the worse side's alone. With the CMFB
+  holding the common mode, the differential gain is 2 kappa gm1 over the
+  sum of both sides' output conductances.
+* The loops were a single pole beta gm / C. Both phases are now
+  half-circuits with the switches' on-resistance in series with C1 and
+  C3, which the phase-2 frequency and time constant depend on.
+* The settling added the largest step's slewing to the accuracy of the
+  smallest phase. It now runs every counted phase of the settle bench's
+  step, with the charge shared when the phase-2 switches close and, for
+  the starved OTA, the recovery of the fold node that collapsed at the
+  start of the phase (section 15).
+* The noise model was right and stays. It now takes each corner's own
+  temperature, capacitance, resistance and noise tables.
+
+The table below holds the flow's figures (``make predict``) and the
+simulated ones of the extracted OTA, from the settle, loop, model and
+noise benches of ``signoff sim`` on commit 6d56725, whose circuits are
+those of the CI run of commit 81b740b. The gains are differential, at zero
+output and at +-0.4 V a side, the simulated ones the slopes of the model
+bench's transfer record. The noise runs at 85 C, tt at tt's supply and ss
+at 1.62 V with high R and C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, flow
+     - tt, simulated
+     - ss_cold, flow
+     - ss_cold, simulated
+     - ss_hot, flow
+     - ss_hot, simulated
+   * - OTA gain, swing ends
+     - 70.71 dB
+     - 70.81 dB
+     - 69.57 dB
+     - 69.73 dB
+     - 64.89 dB
+     - 66.12 dB
+   * - OTA gain, centre
+     - 72.80 dB
+     - 72.43 dB
+     - 72.05 dB
+     - 72.19 dB
+     - 71.95 dB
+     - 71.41 dB
+   * - Loop UGF, ph2
+     - 6.22 MHz
+     - 5.93 MHz
+     - 7.37 MHz
+     - 7.15 MHz
+     - 5.09 MHz
+     - 4.87 MHz
+   * - Loop UGF, ph1
+     - 13.63 MHz
+     - 13.41 MHz
+     - 15.45 MHz
+     - 15.39 MHz
+     - 11.78 MHz
+     - 11.58 MHz
+   * - Settling
+     - 228.6 ns
+     - 216.6 ns
+     - 250.8 ns
+     - 256.9 ns
+     - 260.0 ns
+     - 263.8 ns
+   * - Noise at 85 C
+     - 204.2 uV
+     - 201.8 uV
+     - 195.9 uV
+     - 193.7 uV
+     -
+     -
+
+Every figure now agrees within its bound, the largest differences being
+1.23 dB of gain at the swing ends at ss_hot, 4.8 % of phase-2 frequency at
+tt and 5.5 % of settling at tt. The flow's noise holds a fixed flicker
+allowance of 50 uV where the bench reads 28 uV, and agrees within 1.2 %
+without it.
+
+The budgets changed only where the plan changed: the OTA's current from 20
+to 17 uA and settling from 330 to 360 ns. The flow reads the phase-2
+frequency 4.7 % high at ss_hot, so its search asks for 4.8 MHz times
+1.047, and it judges settling with the tail 8 % high as well, since the
+trim holds the supply current and a tail error comes out of the bottom
+current alone (section 16).
+
+The flow's least-current design is 22 tail units, 15 top units a side and
+a pair of 18 um by 0.25 um, at 15 uA, one top unit a side below the
+netlist. It settles in 359.7 ns at ss_hot with the tail 8 % high in the
+flow, 0.3 ns inside the budget and well inside the flow's own settling
+error, it was not simulated, and the flow's fixed flicker allowance cannot
+see the extra flicker noise of a pair of 4.5 um2 against the netlist's
+18 um2. The netlist keeps 16 top units a side, for which the flow gives
+294.0 ns with the tail 8 % high.

@@ -386,8 +386,10 @@ stay open with that reason.
        clocked run's out_cm - cmfb at the matching phase end. The OTA-alone
        and model benches have no clocked run and keep vcm - vbcm. In the
        layout each clock runs beside its complement over the CMFB.
-     - ``tests/benches/held.test``; ``op_cm_error_mv`` of the loop and
-       noise benches (design notes, section 17).
+     - ``tests/benches/held.test``; in the CI run of commit 81b740b the
+       loop and noise benches' operating-point errors are at most 1.78 mV
+       common mode and 0.008 mV differential at every corner on the
+       extracted OTA (design notes, section 17).
    * - Q2
      - The settle bench ended a phase where ph2e falls through 90 % of the
        supply, inside the switch edge, so the switch charge was read as
@@ -395,8 +397,9 @@ stay open with that reason.
        261 ns).
      - serious
      - A phase ends where ph2e first leaves the rail (99 % of the supply).
-     - ``tests/measure/settling.test`` (a glitch inside the closing edge)
-       and the settling row (design notes, section 18).
+     - ``tests/measure/settling.test`` (a glitch inside the closing edge,
+       and clock edges that overshoot the rail) and the settling row,
+       263.8 ns worst in the same run (design notes, section 18).
    * - Q3
      - The switch row judged one bare cell at vcm (8.32 kohm at ss_cold),
        while the cell's worst point lies just above vcm (10.68 kohm) and
@@ -404,8 +407,9 @@ stay open with that reason.
      - serious
      - The row judges every switch as the top level builds it over its own
        swing, and the cell is a quarter wider.
-     - ``tests/benches/switches.test`` and the switch row; the switch
-       fault still fails it (design notes, section 14).
+     - ``tests/benches/switches.test`` and the switch row, 8.25 kohm
+       worst in the same run; the switch fault still fails it (design
+       notes, section 14).
    * - Q4
      - The filter drew 32.0 uA at tt against about 20 uA, the bias
        generator 7.36 uA against 3 uA, two device comments were false and
@@ -414,8 +418,9 @@ stay open with that reason.
      - The OTA is rebuilt from 0.5 uA units at 16 uA, the bias generator
        at most 3 uA, and the flow predicts its simulations (design notes,
        sections 15, 16, 19 and 20).
-     - The rows supply_budget and supply_current, and the flow's
-       figures beside the simulated ones in the design notes.
+     - The rows supply_budget and supply_current, 19.86 uA at tt in the
+       same run, and the flow's figures beside the simulated ones in the
+       design notes, section 20.
    * - Q5
      - The model's defaults let a run with a missing parameter pass, and
        its agreement row checks only the capacitor ratios.
@@ -445,13 +450,15 @@ stay open with that reason.
        level would cross outp and outn over the cell.
      - moderate
      - Each half sits on the side of the output that it senses.
-     - LVS of signoff/ota.toml.
+     - LVS of signoff/ota.toml in the same run.
    * - Q10
      - No port reached the cell's edge.
      - moderate
      - Every port ends on the outline, with inp and inn, and outp and
        outn, as mirrored pairs.
-     - LVS of signoff/ota.toml, whose ports must lie on drawn shapes.
+     - LVS of signoff/ota.toml, whose ports must lie on drawn shapes, in
+       the same run. The top-level layout that would use them is not
+       drawn yet.
 
 Of the minor findings, ph2 no longer couples into the bottom-unit row (0
 fF into bb, 0.001 fF into ba), each common-centroid row has a dummy at
@@ -487,7 +494,8 @@ were reported.
      - serious
      - The tail diode is three tail units fed by three top units, a third
        of the sigma of one.
-     - The tail trim row with 20 seeds at the four corners.
+     - The tail trim row with 20 seeds at the four corners, 5.94 % worst
+       in the same run.
    * - V2
      - With the tail above a side's top current the fold node of the
        slewing side collapses in every large phase, and the reviewer
@@ -498,8 +506,9 @@ were reported.
        fold node falls to 0.30 V in each phase, the tail node stays at or
        above 0.295 V and the tail bias line moves by 2 mV, because the
        tail units stay in saturation (design notes, section 15).
-     - The settling row at the four corners, the slewing plot at ss_cold
-       in the datasheet.
+     - The settling row at the four corners (263.8 ns worst in the same
+       run, 230.5 ns at the crossings), and the slewing plot at ss_cold in
+       the datasheet.
    * - V3
      - With 24 tail units the bottom current is 8 - 6 = 2 uA, so a tail
        error reaches it three times over, and a trimmed tail 7 % high
@@ -509,4 +518,5 @@ were reported.
        2.5 uA and a tail error reaches it 2.2 times (design notes,
        section 16).
      - The settling and tail trim rows; the OTA's own row of 4.8 MHz,
-       which the smaller tail must still meet.
+       which the smaller tail still meets with 5.19 MHz at ss_hot in the
+       same run.
