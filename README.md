@@ -206,32 +206,38 @@ and are not applicable.
 
 ## 6 CI time
 
-The same CI run took 919 s on 8 cores, of which the two sign-off runs,
-timed as one process with GNU time (`build/signoff.time`), took 822 s and
-5318 CPU seconds (88.6 CPU-minutes) against the budget of 200 CPU-minutes,
-so on 2 cores it needs about 45 minutes. Two single-thread transistor THD
-runs of section 7.1 of the datasheet ran beside it on one core each. The
-CPU seconds that ngspice spent in each bench, summed over its runs
-(`make cputime`; the model bench's Icarus runs are not in it), were:
+The CI run of 2026-12-25 on a clean clone of commit 7506614, the commit
+that adds these documents to 81b740b, ran `.ci/run` with an empty HOME and
+nothing else on the machine's 8 cores. It took 1648 s, ended both
+configurations in `SIGNOFF PASS`, and printed the same `spec/values.csv`
+as the run of section 2. Its two sign-off runs, timed as one process with
+GNU time (`build/signoff.time`), took 1258 s and 8950 CPU seconds (149.2
+CPU-minutes) against the budget of 200 CPU-minutes, so on 2 cores they need
+about 75 minutes. The CPU seconds that ngspice spent in each bench, summed
+over its runs (`make cputime`; the model bench's Icarus runs are not in
+it), were:
 
 | Configuration | Bench | Runs | CPU seconds |
 |---|---|---|---|
-| bonas | trim | 80 | 2703 |
-| bonas | settle | 4 | 547 |
-| bonas | step | 14 | 376 |
-| bonas | model | 4 | 342 |
-| bonas | function | 4 | 209 |
-| bonas | deadstart | 4 | 172 |
-| bonas | loop | 8 | 172 |
-| bonas | startup | 4 | 162 |
-| bonas | clkgen | 9 | 162 |
-| bonas | noise | 4 | 86 |
-| bonas | supply | 1 | 20 |
+| bonas | trim | 80 | 4644 |
+| bonas | settle | 4 | 795 |
+| bonas | model | 4 | 703 |
+| bonas | step | 14 | 609 |
+| bonas | deadstart | 4 | 382 |
+| bonas | function | 4 | 308 |
+| bonas | startup | 4 | 267 |
+| bonas | loop | 8 | 236 |
+| bonas | clkgen | 9 | 168 |
+| bonas | noise | 4 | 123 |
+| bonas | supply | 1 | 28 |
 | bonas | tgate | 4 | 1 |
-| ota | otaloop | 4 | 5 |
-| total | | | 4957 |
+| ota | otaloop | 4 | 10 |
+| total | | | 8272 |
 
-The same sign-off took 7936 CPU seconds (132.3 CPU-minutes) in an earlier
-CI run of commit 2b541c6 on this kind of machine, whose trim bench alone
-took 4034 CPU seconds, so the CPU time of one run varies by half between
-machines of one kind.
+The OTA at 20 uA is built from more, smaller units than the one at 32 uA,
+and its extraction holds 96 devices and 822 fF of wiring against 58
+devices and 517 fF before, so every bench of the filter takes longer. The
+sign-off of commit c07e248 took 5318 CPU seconds (88.6 CPU-minutes). The
+run of section 2, made while the corner crossings and a THD record ran on
+the same machine, took 10046 CPU seconds (167.4 CPU-minutes), so the CPU
+time of one run grows by about an eighth on a loaded machine.
