@@ -87,26 +87,21 @@ proc switches::deck {groups header netlist root} {
     foreach name $names {
         append deck "let r$name = 0.01 / (-i(vt$name))\n"
         append deck "let worst$name = vecmax(r$name) / 1k\n"
-        append deck "let mid$name = r$name\[50\] / 1k\n"
-        append deck "print worst$name mid$name\n"
+        append deck "print worst$name\n"
     }
     append deck "shell tclsh $root/benches/cpu.tcl\n.endc\n.end\n"
     return $deck
 }
 
 # Figures from the log: each switch's worst resistance over its swing, and
-# the worst of all. The mid-swing values stay in the log, so that the
-# bench's printout stays short enough for signoff to show whole.
+# the worst of all
 proc switches::figures {log groups} {
     set lines {}
     set worsts {}
     foreach name [lsort [dict keys $groups]] {
-        foreach kind {worst mid} {
-            if {![regexp -line "^$kind$name = (\\S+)" $log - value]
-                    || ![string is double -strict $value] || !($value > 0)} {
-                Fail "no $kind resistance of $name in the log"
-            }
-            set $kind $value
+        if {![regexp -line "^worst$name = (\\S+)" $log - worst]
+                || ![string is double -strict $worst] || !($worst > 0)} {
+            Fail "no worst resistance of $name in the log"
         }
         lappend lines [format "ron_%s_kohm = %.3f" $name $worst]
         lappend worsts [list $worst $name]
@@ -120,16 +115,7 @@ proc switches::main {root} {
     global env
     set groups [groups [rewire::Read [file join $root cells bonas.spice]]]
     cd $env(SIGNOFF_DIR)
-    set channel [open switches.sp w]
-    puts -nonewline $channel [deck $groups $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
-    close $channel
-    catch {exec ngspice -b switches.sp 2>@1} log
-    set channel [open switches.log w]
-    puts $channel $log
-    close $channel
-    if {[regexp -line {^\s*Error\y.*$} $log line]} {
-        Fail $line
-    }
+    set log [rewire::run switches [deck $groups $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]]
     foreach line [figures $log $groups] {
         puts $line
     }
