@@ -12,18 +12,22 @@ set projroot = "$ROOT"
 .include benches/trim.ctl
 
 * The CMFB node starts at 0 V, so the bottom sources are off and the
-* outputs run to vdd. The production reading waits 40 cycles with the clock
-* running, then averages two whole cycles.
+* outputs run to vdd. The production reading, at the test condition of
+* trim.ctl, waits 40 cycles with the clock running, then averages two
+* whole cycles.
 .control
+alterparam supply = $trim_supply
 alterparam cmfb0 = 0
 alterparam code = 0
 reset
+option temp = $trim_temp
 tran 5n 42.3u 0 20n
 meas tran dead_i0 avg i(vdd) from=40.25u to=42.25u
 let dead_reading = -dead_i0
 set dead_idd0 = "$&dead_reading"
 alterparam code = 15
 reset
+option temp = $trim_temp
 tran 5n 42.3u 0 20n
 meas tran dead_i15 avg i(vdd) from=40.25u to=42.25u
 let dead_reading = -dead_i15
@@ -37,11 +41,13 @@ alterparam code = 6
 alterparam clkon = 0
 alterparam clklevel = 0
 reset
+option temp = $trim_temp
 tran 5n 42.3u 0 20n
 meas tran held_i6 avg i(vdd) from=40.25u to=42.25u
 set held_i6 = "$&held_i6"
 alterparam clkon = 1
 reset
+option temp = $trim_temp
 tran 5n 42.3u 0 20n
 meas tran clocked_i6 avg i(vdd) from=40.25u to=42.25u
 let held_reading_error_pct = 100 * ($held_i6 / clocked_i6 - 1)

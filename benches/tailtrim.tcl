@@ -5,19 +5,20 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] rewire.tcl]
+source [file join [file dirname [info script]] spread.tcl]
 source [file join [file dirname [info script]] .. trim design.tcl]
 
 set root      [pwd]
 set directory $env(SIGNOFF_DIR)
 set target    $design::tail_current
 set factors   {0.8 1.0 1.2}
+set ends      {0.8 1.2}
 
 # The tail pin leaves vss through a 0 V source inside the copy of bonas.
 set circuit [rewire::bonas $root {tail tailsense} {{vtail tailsense vss 0}}]
 
-set deck [rewire::deck "tail current against the reference spread" $circuit $root]
-
-# Tail current over two whole cycles, mid-phase to mid-phase
+# Tail current over two whole cycles, mid-phase to mid-phase, at the run's
+# own supply and temperature
 set reading {
 op
 let tail_vbcm = v(xdut.vbcm)
@@ -26,34 +27,97 @@ reset
 tran 2n 4.3u 0 10n
 meas tran tail_avg avg i(v.xdut.vtail) from=2.25u to=4.25u
 }
-foreach factor $factors {
-    set name [string map {. p} $factor]
-    append deck ".control\nalterparam iref_ua = [expr {2.0 * $factor}]\n.endc\n"
-    append deck ".include $root/benches/trim.ctl\n"
-    append deck ".control\n$reading"
-    append deck "echo \"result trimmed $name $&tail_avg code \$trim_code\"\n"
-    append deck "alterparam code = 6\nreset\n$reading"
-    append deck "echo \"result untrimmed $name $&tail_avg\"\n.endc\n"
+
+# Trimmed at the test condition, then held at the corner
+proc trimmed {name factor} {
+    global root reading
+    set text ".control\nalterparam iref_ua = [expr {2.0 * $factor}]\n.endc\n"
+    append text ".include $root/benches/trim.ctl\n"
+    append text ".control\n$reading"
+    append text "echo \"result trimmed $name $&tail_avg code \$trim_code"
+    append text " idd0 \$trim_idd0 idd15 \$trim_idd15\"\n.endc\n"
+    return $text
 }
-append deck [rewire::finish $root]
+
+proc parse {log name} {
+    set number {([-+0-9.eE]+)}
+    if {![regexp "result trimmed $name $number code (\\d+) idd0 $number idd15 $number" \
+            $log - tail code idd0 idd15]} {
+        puts stderr "tailtrim: no trimmed reading at iref x $name"
+        exit 1
+    }
+    return [list $tail $code $idd0 $idd15]
+}
 
 cd $directory
+
+# --------------------------------------------------------------------------
+# Reference at 0.8, 1.0 and 1.2 of nominal
+# --------------------------------------------------------------------------
+set deck [rewire::deck "tail current against the reference spread" $circuit $root]
+# The untrimmed tail is proportional to the reference, so its worst lies at
+# an end of the spread.
+foreach factor $factors {
+    set name [string map {. p} $factor]
+    append deck [trimmed $name $factor]
+    if {$factor in $ends} {
+        append deck ".control\nalterparam code = 6\nreset\n$reading"
+        append deck "echo \"result untrimmed $name $&tail_avg\"\n.endc\n"
+    }
+}
+append deck [rewire::finish $root]
 set log [rewire::run tailtrim $deck]
 
-# Errors against the design tail current, worst of the three
+set readings        {}
+set corner          {}
 set trimmedErrors   {}
 set untrimmedErrors {}
 foreach factor $factors {
     set name [string map {. p} $factor]
-    if {![regexp "result trimmed $name (\\S+) code (\\d+)" $log - trimmed code]
-            || ![regexp "result untrimmed $name (\\S+)" $log - untrimmed]} {
-        puts stderr "tailtrim: no tail reading at iref x $factor"
-        exit 1
+    lassign [parse $log $name] tail code idd0 idd15
+    lappend readings [list $factor $idd0 $idd15]
+    lappend corner   [list $factor $code $tail]
+    lappend trimmedErrors [measure::percent_error $tail $target]
+    if {$factor in $ends} {
+        if {![regexp "result untrimmed $name (\\S+)" $log - untrimmed]} {
+            puts stderr "tailtrim: no untrimmed reading at iref x $factor"
+            exit 1
+        }
+        lappend untrimmedErrors [measure::percent_error $untrimmed $target]
     }
-    lappend trimmedErrors   [measure::percent_error $trimmed $target]
-    lappend untrimmedErrors [measure::percent_error $untrimmed $target]
-    puts [format "tail_ua_%s = %.4f" $name [expr {$trimmed * 1e6}]]
+    puts [format "tail_ua_%s = %.4f" $name [expr {$tail * 1e6}]]
     puts [format "code_%s = %d" $name $code]
 }
+
+# --------------------------------------------------------------------------
+# Reference at this die's worst rounding of the code
+# --------------------------------------------------------------------------
+# Predicted from the readings above. The run fails when its unrounded code
+# lies more than 0.04 of a code from the aim, which sits 0.05 inside the
+# step, because its rounding would then not be the worst. The predicted
+# error takes the DAC gain as (20 + code) / 26, so the mismatch between the
+# DAC's bits moves the reading from it by a few tenths of a point.
+set worst [spread::worst $readings $corner $trim::target $target]
+set factor [dict get $worst factor]
+set deck [rewire::deck "tail current at the worst rounding of the code" $circuit $root]
+append deck [trimmed worst $factor]
+append deck [rewire::finish $root]
+set log [rewire::run worst $deck]
+
+lassign [parse $log worst] tail code idd0 idd15
+set unrounded [trim::unrounded [expr {$idd15 - $idd0}] $trim::target]
+set aim       [dict get $worst unrounded]
+if {$code != [dict get $worst code] || abs($unrounded - $aim) > 0.04} {
+    puts stderr [format "tailtrim: iref x %.5f reads code %d (%.3f), aimed at %d (%.3f)" \
+        $factor $code $unrounded [dict get $worst code] $aim]
+    exit 1
+}
+lappend trimmedErrors [measure::percent_error $tail $target]
+puts [format "factor_worst = %.5f" $factor]
+puts [format "unrounded_worst = %.3f" $unrounded]
+puts [format "tail_ua_worst = %.4f" [expr {$tail * 1e6}]]
+puts [format "code_worst = %d" $code]
+puts [format "predicted_error_pct = %.3f" [expr {100.0 * [dict get $worst error]}]]
+
 puts [format "tail_error_pct = %.3f" [measure::worst $trimmedErrors max]]
 puts [format "untrimmed_error_pct = %.3f" [measure::worst $untrimmedErrors max]]

@@ -1,23 +1,36 @@
 * ==========================================================================
 * trim.ctl               production trim ahead of every bench
 * ==========================================================================
-* Reads the supply current at codes 0 and 15 with the clock running and
-* zero input, sets the code that trim/trim.tcl returns, and leaves the
-* circuit reset with the input on. The including deck sets projroot first.
+* Reads the supply current at codes 0 and 15 at the test condition, with
+* the clock running and zero input, sets the code that trim/trim.tcl
+* returns, and leaves the circuit reset at the run's own supply and
+* temperature with that code held and the input on. The readings start
+* from a settled CMFB node; the dead-start bench covers a dead one. The
+* including deck sets projroot first.
 
 .control
 set num_threads=1
+
+* test condition
+set trim_supply = 1.8
+set trim_temp = 27
+
 alterparam live = 0
 alterparam vod0 = 0
 alterparam icon = 1
+alterparam supply = $trim_supply
 
 * code 0
+* A reset returns the temperature to the run's own, so the test
+* temperature is set again after each one.
 alterparam code = 0
 reset
+option temp = $trim_temp
 op
 let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm
 reset
+option temp = $trim_temp
 tran 2n 4.3u 0 10n
 meas tran trim_i0 avg i(vdd) from=2.25u to=4.25u
 let trim_reading = -trim_i0
@@ -26,10 +39,12 @@ set trim_idd0 = "$&trim_reading"
 * code 15
 alterparam code = 15
 reset
+option temp = $trim_temp
 op
 let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm
 reset
+option temp = $trim_temp
 tran 2n 4.3u 0 10n
 meas tran trim_i15 avg i(vdd) from=2.25u to=4.25u
 let trim_reading = -trim_i15
@@ -39,7 +54,10 @@ set trim_idd15 = "$&trim_reading"
 * switch charge would otherwise land in one reading and not the other.
 set trim_code = `tclsh $projroot/trim/trim.tcl $trim_idd0 $trim_idd15`
 echo "trim code $trim_code from idd0 $trim_idd0 idd15 $trim_idd15"
+
+* code held at the run's supply and temperature
 alterparam code = $trim_code
+alterparam supply = {vdd}
 reset
 op
 let trim_vbcm = v(xdut.vbcm)

@@ -15,7 +15,7 @@ source [file join [file dirname [file normalize [info script]]] .. trim design.t
 namespace eval plots {
     variable frequency  1e6          ;# sample clock of the filter
     variable target_ua  [expr {$design::tail_current * 1e6}]
-    variable factors    {0.8 1.0 1.2}
+    variable factors    {0.8 1.0 1.2 worst}
     variable parts      {vn_ota_ph1_uv vn_ota_ph2_uv vn_flicker_uv vn_ktc_uv}
     variable names      {
         vn_ota_ph1_uv "OTA, ph1"
@@ -284,7 +284,8 @@ proc plots::noise {run places values} {
 }
 
 # Trimmed tail errors in percent: {corner sample factor error} for every
-# place and reference factor, signed
+# place and reference factor, signed. The factor "worst" is the sample's
+# own worst rounding of the code.
 proc plots::trim {run places values} {
     variable factors
     variable target_ua
@@ -631,19 +632,20 @@ proc plots::draw_trim {build png title trim corners limit} {
             if {$rowfactor != $factor} {
                 continue
             }
-            set x [expr {[lsearch $corners $corner] + 0.27 * ([lsearch $factors $factor] - 1)
-                + 0.18 * (($sample - 0.5) / $samples - 0.5)}]
+            set x [expr {[lsearch $corners $corner] + 0.2 * ([lsearch $factors $factor] - 1.5)
+                + 0.14 * (($sample - 0.5) / $samples - 0.5)}]
             lappend lines [list $x $error]
         }
         lappend blocks [Rows $lines]
     }
     files::spit [file join $build trim.dat] [join $blocks "\n\n"]
 
-    set colors {#1f5fa8 #404040 #c0392b}
+    set colors {#1f5fa8 #404040 #c0392b #2e8b57}
     set plot {}
     foreach factor $factors color $colors {
+        set title [expr {$factor eq "worst" ? "worst rounding" : "reference x $factor"}]
         lappend plot [join [list $data index [lsearch $factors $factor] using 1:2 \
-            with points pt 7 ps 0.6 lc rgb '$color' title [Quote "reference x $factor"]]]
+            with points pt 7 ps 0.6 lc rgb '$color' title [Quote $title]]]
     }
     lappend plot [join [list $limit with lines dt 2 lw 1.5 lc rgb '#c0392b' \
         title [Quote [format "limit +/-%g %%" $limit]]]]
@@ -791,8 +793,10 @@ proc plots::main {arguments} {
         "Trimmed tail current error, $samples mismatch samples a corner, $trim_netlist\n$source" \
         $trim $trim_corners $trim_limit]
     dict set captions trim "Trimmed tail current against the design $target_ua uA\
-        at reference currents of 0.8, 1.0 and 1.2 of nominal [Described $trim_netlist],\
-        from the lines tail_ua_* of spec/trim/CORNER_sample_N/command.log $of."
+        at reference currents of 0.8, 1.0 and 1.2 of nominal and at each sample's\
+        worst rounding of the code, with the code read at 1.8 V and 27 C and held\
+        at the corner [Described $trim_netlist], from the lines tail_ua_* of\
+        spec/trim/CORNER_sample_N/command.log $of."
 
     # Plots, copied out once all are drawn
     dict for {name script} $scripts {

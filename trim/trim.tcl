@@ -33,10 +33,24 @@ proc trim::current {value name} {
 
 # idd15 - idd0 is proportional to the reference current and the DAC gain is
 # (20 + code) / 26, so the code that restores the nominal current is
-# 26 * target / dI - 20. Halves round up.
-proc trim::code {idd0 idd15 target} {
+# 26 * target / dI - 20 before rounding.
+proc trim::unrounded {difference target} {
+    return [expr {26.0 * $target / $difference - 20.0}]
+}
+
+# Halves round up.
+proc trim::rounded {unrounded} {
     variable lowest
     variable highest
+    return [expr {min($highest, max($lowest, round($unrounded)))}]
+}
+
+# DAC gain against that of the nominal code
+proc trim::gain {code} {
+    return [expr {(20.0 + $code) / 26.0}]
+}
+
+proc trim::code {idd0 idd15 target} {
     set idd0   [current $idd0 idd0]
     set idd15  [current $idd15 idd15]
     set target [current $target target]
@@ -53,8 +67,7 @@ proc trim::code {idd0 idd15 target} {
     if {$ratio < 0.70 || $ratio > 1.35} {
         error [format "trim: idd15 - idd0 is %.3f of the target, outside 0.70 to 1.35" $ratio]
     }
-    set code [expr {round(26.0 * $target / $difference - 20.0)}]
-    return [expr {min($highest, max($lowest, $code))}]
+    return [rounded [unrounded $difference $target]]
 }
 
 # ----------------------------------------------------------------------------

@@ -140,8 +140,9 @@ test noise-extra-folder {a folder that is no place of the row fails} -body {
 # --------------------------------------------------------------------------
 # Trim errors
 # --------------------------------------------------------------------------
-# The worst error lies high in one sample and low in the next. The case
-# logs were written for a design tail of 12 uA.
+# The worst error lies high in one sample and low in the next, and in two
+# samples at the sample's own worst rounding. The case logs were written
+# for a design tail of 12 uA.
 set plots::target_ua 12
 test trim-errors {signed errors against 12 uA for every reference} {
     set rows [plots::trim [case run] [plots::places $limits tail_trim limits] $values]
@@ -149,22 +150,40 @@ test trim-errors {signed errors against 12 uA for every reference} {
 } {tt 1 0.8 5.000
 tt 1 1.0 0.000
 tt 1 1.2 -1.000
+tt 1 worst -2.000
 tt 2 0.8 1.000
 tt 2 1.0 0.000
 tt 2 1.2 -5.000
+tt 2 worst -5.500
 ss_cold 1 0.8 2.000
 ss_cold 1 1.0 -2.000
 ss_cold 1 1.2 0.000
+ss_cold 1 worst -3.000
 ss_cold 2 0.8 -4.000
 ss_cold 2 1.0 3.000
-ss_cold 2 1.2 0.500}
+ss_cold 2 1.2 0.500
+ss_cold 2 worst 1.500}
 
 test trim-worst {a worst error that the tails do not give fails} -body {
     set folder [copied]
     set path [file join $folder spec trim tt_sample_2 command.log]
-    write $path "tail_ua_0p8 = 12.1200\ntail_ua_1p0 = 12.0000\ntail_ua_1p2 = 11.4000\ntail_error_pct = 1.000\n"
+    write $path "tail_ua_0p8 = 12.1200\ntail_ua_1p0 = 12.0000\ntail_ua_1p2 = 11.4000\ntail_ua_worst = 12.0000\ntail_error_pct = 1.000\n"
     plots::trim $folder [plots::places $limits tail_trim limits] $values
 } -returnCodes error -match glob -result {plots: the tails in */tt_sample_2/command.log give a worst error of 5.000 %, not 1.0 %}
+
+test trim-worst-rounding {a worst error that only the worst rounding gives fails when it is left out} -body {
+    set folder [copied]
+    set path [file join $folder spec trim tt_sample_2 command.log]
+    write $path "tail_ua_0p8 = 12.1200\ntail_ua_1p0 = 12.0000\ntail_ua_1p2 = 11.4000\ntail_ua_worst = 11.3400\ntail_error_pct = 5.000\n"
+    plots::trim $folder [plots::places $limits tail_trim limits] $values
+} -returnCodes error -match glob -result {plots: the tails in */tt_sample_2/command.log give a worst error of 5.500 %, not 5.0 %}
+
+test trim-missing-worst {a log without the worst rounding fails} -body {
+    set folder [copied]
+    set path [file join $folder spec trim tt_sample_1 command.log]
+    write $path "tail_ua_0p8 = 12.6000\ntail_ua_1p0 = 12.0000\ntail_ua_1p2 = 11.8800\ntail_error_pct = 5.000\n"
+    plots::trim $folder [plots::places $limits tail_trim limits] $values
+} -returnCodes error -match glob -result {plots: */tt_sample_1/command.log has no line tail_ua_worst}
 
 test trim-missing-line {a log without one reference fails} -body {
     set folder [copied]

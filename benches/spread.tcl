@@ -1,0 +1,132 @@
+# ==========================================================================
+# spread.tcl             worst code rounding over the reference spread
+# ==========================================================================
+
+source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
+
+namespace eval spread {}
+
+proc spread::Fail {message} {
+    return -code error -errorcode {SPREAD INPUT} "spread: $message"
+}
+
+# Rows of numbers, sorted by their first column, which must rise strictly
+proc spread::Rows {rows width what} {
+    if {[llength $rows] < 2} {
+        Fail "$what needs two rows or more, got [llength $rows]"
+    }
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            Fail "$what row \"$row\" does not hold $width numbers"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]
+                    || [string tolower $value] in {nan inf -inf +inf}} {
+                Fail "$what row \"$row\" holds \"$value\", not a number"
+            }
+        }
+    }
+    set rows [lsort -real -index 0 $rows]
+    foreach earlier [lrange $rows 0 end-1] later [lrange $rows 1 end] {
+        if {[lindex $later 0] <= [lindex $earlier 0]} {
+            Fail "$what has the factor [lindex $later 0] twice"
+        }
+    }
+    return $rows
+}
+
+# Piecewise-linear value of column 1 at factor f, inside the rows' span
+proc spread::Between {rows f} {
+    foreach earlier [lrange $rows 0 end-1] later [lrange $rows 1 end] {
+        lassign $earlier f0 y0
+        lassign $later   f1 y1
+        if {$f >= $f0 && $f <= $f1} {
+            return [expr {$y0 + ($y1 - $y0) * ($f - $f0) / ($f1 - $f0)}]
+        }
+    }
+    Fail "factor $f lies outside the readings"
+}
+
+# Reference factor at which the unrounded code reaches x; the code falls as
+# the factor rises
+proc spread::Aim {differences target x} {
+    set low  [lindex $differences 0 0]
+    set high [lindex $differences end 0]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set code [trim::unrounded [Between $differences $middle] $target]
+        if {$code > $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# The reference factor of a die's largest tail error from rounding, with
+# the code read at the test condition and held at the corner.
+#   readings  {factor idd0 idd15} at the test condition, one row a factor
+#   corner    {factor code tail} at the corner, one row a factor
+#   target    supply step that the trim aims at
+#   tail      design tail current
+#   inside    how far inside the step edge the aim lies, in codes
+# The extremes lie on either side of a step, and halves round up, so each
+# aim lies a little inside the step. Returns a dict of factor, code and
+# the predicted error as a fraction.
+proc spread::worst {readings corner target tail {inside 0.05}} {
+    if {![string is double -strict $inside] || $inside <= 0 || $inside >= 0.5} {
+        Fail "an aim $inside of a code inside the step would cross the step"
+    }
+    if {![string is double -strict $target] || $target <= 0
+            || ![string is double -strict $tail] || $tail <= 0} {
+        Fail "target and tail must be positive currents"
+    }
+
+    # supply step and corner gain against the factor
+    set differences {}
+    foreach row [Rows $readings 3 readings] {
+        lassign $row factor idd0 idd15
+        lappend differences [list $factor [expr {$idd15 - $idd0}]]
+    }
+    foreach earlier [lrange $differences 0 end-1] later [lrange $differences 1 end] {
+        if {[lindex $later 1] <= [lindex $earlier 1] || [lindex $earlier 1] <= 0} {
+            Fail "idd15 - idd0 must be positive and rise with the reference"
+        }
+    }
+    set gains {}
+    foreach row [Rows $corner 3 corner] {
+        lassign $row factor code current
+        lappend gains [list $factor [expr {$current / ($factor * [trim::gain $code])}]]
+    }
+    set low  [expr {max([lindex $differences 0 0], [lindex $gains 0 0])}]
+    set high [expr {min([lindex $differences end 0], [lindex $gains end 0])}]
+    set lowest  [trim::unrounded [Between $differences $high] $target]
+    set highest [trim::unrounded [Between $differences $low] $target]
+
+    # Each step edge between two codes gives two aims: just under it the
+    # code rounds down (tail low), just over it the code rounds up.
+    set best {}
+    for {set edge $trim::lowest} {$edge < $trim::highest} {incr edge} {
+        foreach {x code} [list [expr {$edge + 0.5 - $inside}] $edge \
+                               [expr {$edge + 0.5 + $inside}] [expr {$edge + 1}]] {
+            if {$x < $lowest || $x > $highest} {
+                continue
+            }
+            set factor [Aim $differences $target $x]
+            set reached [trim::unrounded [Between $differences $factor] $target]
+            if {[trim::rounded $reached] != $code} {
+                Fail [format "the aim at factor %.5f reads code %d, not %d" \
+                    $factor [trim::rounded $reached] $code]
+            }
+            set error [expr {[Between $gains $factor] * $factor * [trim::gain $code] / $tail - 1.0}]
+            if {![llength $best] || abs($error) > abs([dict get $best error])} {
+                set best [dict create factor $factor code $code error $error unrounded $reached]
+            }
+        }
+    }
+    if {![llength $best]} {
+        Fail "no code step lies inside the reference spread"
+    }
+    return $best
+}
