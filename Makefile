@@ -114,7 +114,7 @@ characteristics:
 # --------------------------------------------------------------------------
 # Transistor records outside CI, beside the model
 # --------------------------------------------------------------------------
-.PHONY: response thd
+.PHONY: response thd mirrors
 
 RECORD_CORNER      = tt
 RECORD_FREQUENCIES = 5000,10000,20000,50000,100000,200000,400000
@@ -134,6 +134,13 @@ response: carray layout
 	$(RECORD_MODEL) --out $(RECORD_OUT)/response-model
 	tclsh tools/records.tcl response $(RECORD_CORNER) $(RECORD_OUT)/response \
 	    $(RECORD_OUT)/response-model doc/records/response.csv $(RECORD_FREQUENCIES)
+
+# Bias mirrors at DC with the code held from the test condition, at the
+# four corners
+mirrors: carray layout
+	signoff validate records/bonas.toml
+	signoff sim records/bonas.toml mirrors --corner tt,ss_cold,ss_hot,ff_hot \
+	    --samples 0 --out $(RECORD_OUT)/mirrors
 
 thd: carray layout
 	signoff validate records/bonas.toml

@@ -43,7 +43,7 @@ vph1b ph1b 0 {vdd}
 vph2  ph2  0 {vdd}
 vph2b ph2b 0 0
 
-xbias iref t3 t2 t1 t0 vbp vbpc vbnc vbn vbcm vdd 0 biasgen
+xbias iref t3 t2 t1 t0 vbp vbpc vbnc vbn vbcm vcm vdd 0 biasgen
 vtail tail 0 0
 xota sumn sump drvp drvn outp outn cmfb tail vbp vbpc vbnc vbn vbcm vcm
 + ph1 ph1b ph2 ph2b vdd 0 ota

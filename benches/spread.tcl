@@ -10,21 +10,26 @@ proc spread::Fail {message} {
     return -code error -errorcode {SPREAD INPUT} "spread: $message"
 }
 
+# A row of width numbers
+proc spread::Row {row width what} {
+    if {[llength $row] != $width} {
+        Fail "$what row \"$row\" does not hold $width numbers"
+    }
+    foreach value $row {
+        if {![string is double -strict $value]
+                || [string tolower $value] in {nan inf -inf +inf}} {
+            Fail "$what row \"$row\" holds \"$value\", not a number"
+        }
+    }
+}
+
 # Rows of numbers, sorted by their first column, which must rise strictly
 proc spread::Rows {rows width what} {
     if {[llength $rows] < 2} {
         Fail "$what needs two rows or more, got [llength $rows]"
     }
     foreach row $rows {
-        if {[llength $row] != $width} {
-            Fail "$what row \"$row\" does not hold $width numbers"
-        }
-        foreach value $row {
-            if {![string is double -strict $value]
-                    || [string tolower $value] in {nan inf -inf +inf}} {
-                Fail "$what row \"$row\" holds \"$value\", not a number"
-            }
-        }
+        Row $row $width $what
     }
     set rows [lsort -real -index 0 $rows]
     foreach earlier [lrange $rows 0 end-1] later [lrange $rows 1 end] {
@@ -33,6 +38,21 @@ proc spread::Rows {rows width what} {
         }
     }
     return $rows
+}
+
+# Supply step idd15 - idd0 against the factor, rising with it
+proc spread::Differences {readings} {
+    set differences {}
+    foreach row [Rows $readings 3 readings] {
+        lassign $row factor idd0 idd15
+        lappend differences [list $factor [expr {$idd15 - $idd0}]]
+    }
+    foreach earlier [lrange $differences 0 end-1] later [lrange $differences 1 end] {
+        if {[lindex $later 1] <= [lindex $earlier 1] || [lindex $earlier 1] <= 0} {
+            Fail "idd15 - idd0 must be positive and rise with the reference"
+        }
+    }
+    return $differences
 }
 
 # Piecewise-linear value of column 1 at factor f, inside the rows' span
@@ -73,7 +93,8 @@ proc spread::Aim {differences target x} {
 #   inside    how far inside the step edge the aim lies, in codes
 # The extremes lie on either side of a step, and halves round up, so each
 # aim lies a little inside the step. Returns a dict of factor, code and
-# the predicted error as a fraction.
+# the predicted error as a fraction, with the aimed unrounded code and the
+# step edge.
 proc spread::worst {readings corner target tail {inside 0.05}} {
     if {![string is double -strict $inside] || $inside <= 0 || $inside >= 0.5} {
         Fail "an aim $inside of a code inside the step would cross the step"
@@ -84,16 +105,7 @@ proc spread::worst {readings corner target tail {inside 0.05}} {
     }
 
     # supply step and corner gain against the factor
-    set differences {}
-    foreach row [Rows $readings 3 readings] {
-        lassign $row factor idd0 idd15
-        lappend differences [list $factor [expr {$idd15 - $idd0}]]
-    }
-    foreach earlier [lrange $differences 0 end-1] later [lrange $differences 1 end] {
-        if {[lindex $later 1] <= [lindex $earlier 1] || [lindex $earlier 1] <= 0} {
-            Fail "idd15 - idd0 must be positive and rise with the reference"
-        }
-    }
+    set differences [Differences $readings]
     set gains {}
     foreach row [Rows $corner 3 corner] {
         lassign $row factor code current
@@ -121,7 +133,8 @@ proc spread::worst {readings corner target tail {inside 0.05}} {
             }
             set error [expr {[Between $gains $factor] * $factor * [trim::gain $code] / $tail - 1.0}]
             if {![llength $best] || abs($error) > abs([dict get $best error])} {
-                set best [dict create factor $factor code $code error $error unrounded $reached]
+                set best [dict create factor $factor code $code error $error \
+                    unrounded $reached edge [expr {$edge + 0.5}] inside $inside]
             }
         }
     }
@@ -129,4 +142,50 @@ proc spread::worst {readings corner target tail {inside 0.05}} {
         Fail "no code step lies inside the reference spread"
     }
     return $best
+}
+
+# What to do after the runs so far at a die's worst rounding. Numerical
+# noise in the readings can move a run's unrounded code by a few hundredths
+# from the aim, so a run is taken when it reads the aimed code no further
+# from the step edge than the aim plus 0.04 of a code. Otherwise the next
+# factor brackets the edge between the nearest runs on either side of it,
+# or moves the aim by the run's own miss.
+#   worst     the dict of spread::worst
+#   runs      {factor unrounded} of each run so far
+# Returns {take INDEX} or {run FACTOR}.
+proc spread::next {readings target worst runs} {
+    set differences [Differences $readings]
+    if {![llength $runs]} {
+        Fail "no run at the worst rounding yet"
+    }
+    set code [dict get $worst code]
+    set edge [dict get $worst edge]
+    set aim  [dict get $worst unrounded]
+    set reach [expr {[dict get $worst inside] + 0.04}]
+
+    set near    {}
+    set far     {}
+    set index   -1
+    foreach run $runs {
+        incr index
+        Row $run 2 run
+        lassign $run factor unrounded
+        set distance [expr {abs($unrounded - $edge)}]
+        if {[trim::rounded $unrounded] == $code} {
+            if {![llength $near] || $distance < [lindex $near 1]} {
+                set near [list $index $distance $factor]
+            }
+        } elseif {![llength $far] || $distance < [lindex $far 1]} {
+            set far [list $index $distance $factor]
+        }
+    }
+    if {[llength $near] && [lindex $near 1] <= $reach} {
+        return [list take [lindex $near 0]]
+    }
+    if {[llength $near] && [llength $far]} {
+        return [list run [expr {0.5 * ([lindex $near 2] + [lindex $far 2])}]]
+    }
+    lassign [lindex $runs end] factor unrounded
+    set miss [expr {$unrounded - [trim::unrounded [Between $differences $factor] $target]}]
+    return [list run [Aim $differences $target [expr {$aim - $miss}]]]
 }

@@ -92,32 +92,48 @@ foreach factor $factors {
 # --------------------------------------------------------------------------
 # Reference at this die's worst rounding of the code
 # --------------------------------------------------------------------------
-# Predicted from the readings above. The run fails when its unrounded code
-# lies more than 0.04 of a code from the aim, which sits 0.05 inside the
-# step, because its rounding would then not be the worst. The predicted
-# error takes the DAC gain as (20 + code) / 26, so the mismatch between the
-# DAC's bits moves the reading from it by a few tenths of a point.
+# Predicted from the readings above and aimed 0.05 of a code inside the
+# step. The predicted error takes the DAC gain as (20 + code) / 26, so the
+# mismatch between the DAC's bits moves the reading from it by a few
+# tenths of a point. A run that reads too far from the step edge is
+# followed by another (spread::next). The run taken lies nearest the edge
+# on the aimed side, so the others lie at a smaller error.
 set worst [spread::worst $readings $corner $trim::target $target]
 set factor [dict get $worst factor]
-set deck [rewire::deck "tail current at the worst rounding of the code" $circuit $root]
-append deck [trimmed worst $factor]
-append deck [rewire::finish $root]
-set log [rewire::run worst $deck]
+set runs  {}
+set tails {}
+set taken {}
+for {set attempt 1} {$attempt <= 4} {incr attempt} {
+    set deck [rewire::deck "tail current at the worst rounding of the code" $circuit $root]
+    append deck [trimmed worst $factor]
+    append deck [rewire::finish $root]
+    set log [rewire::run worst$attempt $deck]
 
-lassign [parse $log worst] tail code idd0 idd15
-set unrounded [trim::unrounded [expr {$idd15 - $idd0}] $trim::target]
-set aim       [dict get $worst unrounded]
-if {$code != [dict get $worst code] || abs($unrounded - $aim) > 0.04} {
-    puts stderr [format "tailtrim: iref x %.5f reads code %d (%.3f), aimed at %d (%.3f)" \
-        $factor $code $unrounded [dict get $worst code] $aim]
+    lassign [parse $log worst] tail code idd0 idd15
+    set unrounded [trim::unrounded [expr {$idd15 - $idd0}] $trim::target]
+    lappend runs [list $factor $unrounded]
+    lappend tails [list $factor $unrounded $tail $code]
+
+    lassign [spread::next $readings $trim::target $worst $runs] action value
+    if {$action eq "take"} {
+        set taken [lindex $tails $value]
+        break
+    }
+    set factor $value
+}
+if {![llength $taken]} {
+    puts stderr [format "tailtrim: no run within reach of the step edge %.1f at code %d after %d runs" \
+        [dict get $worst edge] [dict get $worst code] [llength $runs]]
     exit 1
 }
+lassign $taken factor unrounded tail code
 lappend trimmedErrors [measure::percent_error $tail $target]
 puts [format "factor_worst = %.5f" $factor]
 puts [format "unrounded_worst = %.3f" $unrounded]
 puts [format "tail_ua_worst = %.4f" [expr {$tail * 1e6}]]
 puts [format "code_worst = %d" $code]
 puts [format "predicted_error_pct = %.3f" [expr {100.0 * [dict get $worst error]}]]
+puts [format "worst_runs = %d" [llength $runs]]
 
 puts [format "tail_error_pct = %.3f" [measure::worst $trimmedErrors max]]
 puts [format "untrimmed_error_pct = %.3f" [measure::worst $untrimmedErrors max]]

@@ -8,7 +8,7 @@
 * Clock, bias and amplifier
 * --------------------------------------------------------------------------
 xclk clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss clkgen
-xbias iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vbn vbcm vdd vss biasgen
+xbias iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vbn vbcm vcm vdd vss biasgen
 xota sumn sump outp outn outp outn cmfb vss vbp vbpc vbnc vbn vbcm vcm
 + ph1 ph1b ph2 ph2b vdd vss ota
 

@@ -59,6 +59,57 @@ test narrow-spread {a spread of 0.9 to 1.1 reaches codes 3.64 to 8.89 only} {
 } [list [format %.5f [expr {26 / 24.45}]] 4 [format %.5f [expr {0.96 * 24 / 24.45 - 1}]]]
 
 # ----------------------------------------------------------------------------
+#  Runs at the worst rounding
+# ----------------------------------------------------------------------------
+# Each run is {factor unrounded}; the aim for a tail 4 % low is code 2.45 at
+# 26 / 22.45, with the step edge at 2.5.
+proc next {bias runs} {
+    global step tail
+    set factors {0.8 1.0 1.2}
+    set worst [spread::worst [readings $factors] [corner $factors $bias] $step $tail]
+    set answer [spread::next [readings $factors] $step $worst $runs]
+    if {[lindex $answer 0] eq "run"} {
+        lset answer 1 [format %.5f [lindex $answer 1]]
+    }
+    return $answer
+}
+set low  [expr {26 / 22.45}]
+set high [expr {26 / 22.55}]
+
+test run-on-aim {a run 0.002 off the aim is taken} {
+    next -0.04 [list [list $low 2.452]]
+} {take 0}
+
+test run-too-far-inside {a run 0.07 further inside than the aim moves the aim by its miss} {
+    next -0.04 [list [list $low 2.38]]
+} [list run [format %.5f [expr {26 / 22.52}]]]
+
+test run-over-the-edge {a run that crosses the step moves the aim back by its miss} {
+    next -0.04 [list [list $low 2.51]]
+} [list run [format %.5f [expr {26 / 22.39}]]]
+
+test run-bracketed {runs on either side of the edge are halved} {
+    next -0.04 [list [list $low 2.38] [list 1.15 2.53]]
+} [list run [format %.5f [expr {0.5 * ($low + 1.15)}]]]
+
+test run-nearest {of two runs on the aimed code the one nearer the edge is taken} {
+    list [next -0.04 [list [list 1.17 2.35] [list $low 2.47]]] \
+         [next -0.04 [list [list $low 2.47] [list 1.17 2.35]]]
+} {{take 1} {take 0}}
+
+test run-high-tail {a run 0.103 inside for a tail 4 % high aims 0.053 nearer the edge} {
+    next 0.04 [list [list $high 2.603]]
+} [list run [format %.5f [expr {26 / 22.497}]]]
+
+test run-none {no run is refused} -body {
+    next -0.04 {}
+} -returnCodes error -result {spread: no run at the worst rounding yet}
+
+test run-garbled {a run without its code is refused} -body {
+    next -0.04 [list [list $low]]
+} -returnCodes error -match glob -result {spread: run row * does not hold 2 numbers}
+
+# ----------------------------------------------------------------------------
 #  Refused
 # ----------------------------------------------------------------------------
 foreach inside {0 0.5 -0.05 abc} {
