@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==========================================================================
-# tailtrim.tcl           OTA tail current before and after trim
+# tailtrim.tcl           OTA tail current after trim over the reference spread
 # ==========================================================================
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -12,20 +12,19 @@ set root      [pwd]
 set directory $env(SIGNOFF_DIR)
 set target    $design::tail_current
 set factors   {0.8 1.0 1.2}
-set ends      {0.8 1.2}
 
 # The tail pin leaves vss through a 0 V source inside the copy of bonas.
 set circuit [rewire::bonas $root {tail tailsense} {{vtail tailsense vss 0}}]
 
-# Tail current over two whole cycles, mid-phase to mid-phase, at the run's
+# Tail current over one whole cycle, mid-phase to mid-phase, at the run's
 # own supply and temperature
 set reading {
 op
 let tail_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&tail_vbcm
 reset
-tran 2n 4.3u 0 10n
-meas tran tail_avg avg i(v.xdut.vtail) from=2.25u to=4.25u
+tran 2n 3.3u 0 10n
+meas tran tail_avg avg i(v.xdut.vtail) from=2.25u to=3.25u
 }
 
 # Trimmed at the test condition, then held at the corner
@@ -55,36 +54,21 @@ cd $directory
 # Reference at 0.8, 1.0 and 1.2 of nominal
 # --------------------------------------------------------------------------
 set deck [rewire::deck "tail current against the reference spread" $circuit $root]
-# The untrimmed tail is proportional to the reference, so its worst lies at
-# an end of the spread.
 foreach factor $factors {
-    set name [string map {. p} $factor]
-    append deck [trimmed $name $factor]
-    if {$factor in $ends} {
-        append deck ".control\nalterparam code = 6\nreset\n$reading"
-        append deck "echo \"result untrimmed $name $&tail_avg\"\n.endc\n"
-    }
+    append deck [trimmed [string map {. p} $factor] $factor]
 }
 append deck [rewire::finish $root]
 set log [rewire::run tailtrim $deck]
 
-set readings        {}
-set corner          {}
-set trimmedErrors   {}
-set untrimmedErrors {}
+set readings {}
+set corner   {}
+set errors   {}
 foreach factor $factors {
     set name [string map {. p} $factor]
     lassign [parse $log $name] tail code idd0 idd15
     lappend readings [list $factor $idd0 $idd15]
     lappend corner   [list $factor $code $tail]
-    lappend trimmedErrors [measure::percent_error $tail $target]
-    if {$factor in $ends} {
-        if {![regexp "result untrimmed $name (\\S+)" $log - untrimmed]} {
-            puts stderr "tailtrim: no untrimmed reading at iref x $factor"
-            exit 1
-        }
-        lappend untrimmedErrors [measure::percent_error $untrimmed $target]
-    }
+    lappend errors   [measure::percent_error $tail $target]
     puts [format "tail_ua_%s = %.4f" $name [expr {$tail * 1e6}]]
     puts [format "code_%s = %d" $name $code]
 }
@@ -127,7 +111,7 @@ if {![llength $taken]} {
     exit 1
 }
 lassign $taken factor unrounded tail code
-lappend trimmedErrors [measure::percent_error $tail $target]
+lappend errors [measure::percent_error $tail $target]
 puts [format "factor_worst = %.5f" $factor]
 puts [format "unrounded_worst = %.3f" $unrounded]
 puts [format "tail_ua_worst = %.4f" [expr {$tail * 1e6}]]
@@ -135,5 +119,4 @@ puts [format "code_worst = %d" $code]
 puts [format "predicted_error_pct = %.3f" [expr {100.0 * [dict get $worst error]}]]
 puts [format "worst_runs = %d" [llength $runs]]
 
-puts [format "tail_error_pct = %.3f" [measure::worst $trimmedErrors max]]
-puts [format "untrimmed_error_pct = %.3f" [measure::worst $untrimmedErrors max]]
+puts [format "tail_error_pct = %.3f" [measure::worst $errors max]]

@@ -31,8 +31,8 @@ let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm
 reset
 option temp = $trim_temp
-tran 2n 4.3u 0 10n
-meas tran trim_i0 avg i(vdd) from=2.25u to=4.25u
+tran 2n 3.3u 0 10n
+meas tran trim_i0 avg i(vdd) from=2.25u to=3.25u
 let trim_reading = -trim_i0
 set trim_idd0 = "$&trim_reading"
 
@@ -45,13 +45,14 @@ let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm
 reset
 option temp = $trim_temp
-tran 2n 4.3u 0 10n
-meas tran trim_i15 avg i(vdd) from=2.25u to=4.25u
+tran 2n 3.3u 0 10n
+meas tran trim_i15 avg i(vdd) from=2.25u to=3.25u
 let trim_reading = -trim_i15
 set trim_idd15 = "$&trim_reading"
 
-* Windows start and end mid-phase, away from the clock edges, whose
-* switch charge would otherwise land in one reading and not the other.
+* Each window is one whole cycle, starting and ending mid-phase, away from
+* the clock edges, whose switch charge would otherwise land in one reading
+* and not the other.
 set trim_code = `tclsh $projroot/trim/trim.tcl $trim_idd0 $trim_idd15`
 echo "trim code $trim_code from idd0 $trim_idd0 idd15 $trim_idd15"
 
