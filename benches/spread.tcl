@@ -145,9 +145,9 @@ proc spread::worst {readings corner target tail {inside 0.05}} {
 }
 
 # What to do after the runs so far at a die's worst rounding. Numerical
-# noise in the readings can move a run's unrounded code by a few hundredths
-# from the aim, so a run is taken when it reads the aimed code no further
-# from the step edge than the aim plus 0.04 of a code. Otherwise the next
+# noise in the readings can move a run's unrounded code by up to about a
+# tenth of a code from the aim, so a run is taken when it reads the aimed
+# code no further from the step edge than the aim plus 0.04 of a code. Otherwise the next
 # factor brackets the edge between the nearest runs on either side of it,
 # or moves the aim by the run's own miss.
 #   worst     the dict of spread::worst

@@ -10,9 +10,9 @@ low-power narrowband receiver. It is a fully differential, first-order,
 active switched-capacitor lowpass with a gain of 2 (6.02 dB) and a corner
 of 50 kHz at a 1 MHz clock. It drives the converter's 1 pF per side, and
 its output is valid at the end of phase 1, when the converter samples it.
-It is built on sky130A with 1.8 V devices and draws 19.9 uA after trim at
-tt, of which the OTA takes 16 uA, the bias generator 2.5 uA and the clock
-generator 1.4 uA (section 3, extracted OTA).
+It is built on sky130A with 1.8 V devices and draws 19.8 uA after trim at
+tt (section 3, extracted OTA). The OTA is designed for 16 uA and the clock
+generator draws 1.4 uA, which leaves 2.4 uA for the bias generator.
 
 C1 samples the input on its bottom plate in phase 1. In phase 2 the
 bottom plates of both sides are joined, so the differential charge moves
@@ -180,16 +180,19 @@ are drawn by ``make plots`` (tools/plots.tcl with gnuplot).
 
 .. figure:: plots/trim.png
 
-   Tail current of the OTA after trim, at three reference currents and 20
-   mismatch seeds at each corner.
+   Tail current of the OTA after trim at each corner, for 20 mismatch seeds
+   at 0.8, 1.0 and 1.2 times the nominal reference of 2 uA and at each
+   seed's own worst rounding of the code. The code is read at 1.8 V and
+   27 C and held at the corner.
 
 5 Production trim
 =================
 
-The bias trim is set once at test. With the clock running and zero input,
-the supply current is read at code 0 (idd0) and at code 15 (idd15), each
-averaged over whole clock cycles with both windows starting mid-phase. The
-script trim/trim.tcl returns the code:
+The bias trim is set once at test, at 1.8 V and 27 C, and the code is then
+held over the whole supply and temperature range. With the clock running
+and zero input, the supply current is read at code 0 (idd0) and at code 15
+(idd15), each averaged over whole clock cycles with both windows starting
+mid-phase. The script trim/trim.tcl returns the code:
 
 .. code-block:: text
 
@@ -206,7 +209,16 @@ their targets.
 A difference outside 0.70 to 1.35 of the target is refused, because it
 points to a dead bit or a wrong reading rather than to the reference
 spread. Every bench of the sign-off applies the same procedure before it
-measures.
+measures: it reads idd0 and idd15 at 1.8 V and 27 C on the corner's
+process, passives and mismatch sample, then returns to the corner's supply
+and temperature with the code held.
+
+The held code keeps the tail current because every mirror of the bias
+chain has its output at its diode's drain voltage. The reference diode and
+the DAC units sit under low-Vt cascodes whose gates are at iref, so the
+DAC's drains stay with the diode's while vbpc moves with the supply and
+temperature, and the tail diode sits under a replica of the input device
+with its gate at vcm, at the voltage of the OTA's tail node.
 
 6 OTA layout
 ============
@@ -222,13 +234,13 @@ the cell's outline, with inp, outn and sensen on the left edge mirrored by
 inn, outp and sensep on the right. Each clock runs beside its complement
 between the CMFB switches, and no clock line passes the bottom-unit row.
 
-In the CI run of commit 81b740b on 2026-12-25 the configuration
+In the CI run of commit 4b925e7 on 2026-12-26 the configuration
 signoff/ota.toml ended in SIGNOFF PASS: no DRC violation in the kit's
 KLayout deck and in Magic's full rules, 96 devices and 20 ports matched by
 LVS against cells/ota.spice, a cell of 75.0 um by 83.6 um (6275 um2), and
 822 fF of wiring capacitance in the extracted netlist. In the same run its
 one row, the phase-2 loop unity-gain frequency of the OTA alone, read
-6.17 MHz at tt, 6.96 MHz at ss_cold, 5.19 MHz at ss_hot and 5.89 MHz at
+6.19 MHz at tt, 6.77 MHz at ss_cold, 5.07 MHz at ss_hot and 5.77 MHz at
 ff_hot, against at least 4.8 MHz.
 
 .. figure:: ota_layout.png
@@ -481,5 +493,13 @@ The following were not simulated or are covered only in part.
   Offset, settling and noise are not run over mismatch, although a tail
   error reaches the bottom current 2.2 times over (design notes, section
   16), and settling depends on that current.
+* The tail trim row runs each seed at three reference currents and at the
+  worst rounding of the code that its readings predict, with the DAC gain
+  taken as (20 + code)/26. The mismatch of the DAC's bits moved the
+  reading from the prediction by up to 0.23 points in the CI run, so a
+  seed can reach its worst at another step of the code by about as much.
+* The transistor records of THD and of the frequency response were made
+  before the bias generator's cascodes and the trim held from 1.8 V and
+  27 C, and have not been made again.
 * Supply rejection, input common mode beyond +-0.1 V, clock frequencies
   other than 1 MHz, and charge injection in the model are not covered.

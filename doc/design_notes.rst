@@ -511,3 +511,119 @@ error, it was not simulated, and the flow's fixed flicker allowance cannot
 see the extra flicker noise of a pair of 4.5 um2 against the netlist's
 18 um2. The netlist keeps 16 top units a side, for which the flow gives
 294.0 ns with the tail 8 % high.
+
+21 Tail current with the trim code held from test
+=================================================
+
+A die is trimmed once, at test, and keeps its code over the whole supply
+and temperature range. The trim procedure of every bench now does the
+same: it reads idd0 and idd15 at 1.8 V and 27 C on the corner's process,
+passives and mismatch sample, and returns to the corner with the code
+held. The tail trim row also runs each sample at its own worst rounding of
+the code. With the bias generator as it was, the row then failed at
+ss_cold. Sample 12 read a tail 9.21 % low at 1.184 times the reference
+(code 2), and samples 8 and 16 read 8.26 % and 8.05 % (commit 09b0afd,
+``signoff sim signoff/bonas.toml trim --corner ss_cold --samples 20``).
+The bench before had read the code again at each corner's own supply and
+temperature, which no die gets, and had run the reference at 0.8, 1.0 and
+1.2 of nominal only, where the rounding of the code never reaches its
+negative extreme.
+
+Two mirrors of the bias chain had their outputs at other drain voltages
+than their diodes. The DAC units sank their current from vbpc, which
+follows the supply and the pmos threshold (0.59 V at tt and 0.30 V at
+ss_cold in the mirrors record below), while the reference diode sat at its
+own gate voltage. The tail diode also sat at its gate voltage, well above
+the OTA's tail node (0.25 V at ss_cold). Both mirrors lost current between
+the test condition and ss_cold.
+
+Fix: the 104 reference units sit under four low-Vt cascode units and the
+DAC under one (40 um by 1 um each), all with their gates at iref. At code
+6 they run at one density, so the DAC's drains follow the reference's at
+0.13 to 0.16 V while vbpc moves. The tail diode sits under a replica of
+the input device, two of its 6 um fingers with the gate at vcm, so its
+drain follows the tail node. No branch is added, and the supply step
+stays at 10.57 uA. ``make mirrors`` on commit 2505505 gives the tail
+current at code 6 and nominal reference, held from 1.8 V and 27 C, and
+each mirror's output against its diode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail drift from test
+     - DAC drain against reference drain
+     - Tail diode drain against tail node
+   * - tt
+     - 0.00 %
+     - +0.7 mV
+     - -3.7 mV
+   * - ss_cold
+     - -0.16 %
+     - -3.6 mV
+     - -1.5 mV
+   * - ss_hot
+     - -0.04 %
+     - -0.3 mV
+     - -0.1 mV
+   * - ff_hot
+     - +0.10 %
+     - +4.5 mV
+     - -7.7 mV
+
+In the CI run of commit 4b925e7 the row reads 6.60 % worst over 20
+samples at the four corners (ss_cold sample 14), and 5.58 % at tt, 4.85 %
+at ss_hot and 4.92 % at ff_hot. What remains is mismatch, mostly of the
+tail's own path (three feed and three diode units against 22 tail units),
+and the rounding of the code, which each sample's worst run takes near its
+extreme.
+
+The bench met two problems of its own. The worst rounding is predicted
+with the DAC gain taken as (20 + code)/26, and the mismatch between the
+DAC's bits moves the reading from the prediction by up to 0.23 points in
+that run, so the prediction only aims the run and the figure is the
+reading. The readings also carry numerical noise, which moves an
+unrounded code by up to about a tenth of a code from one reference current
+to the next.
+A first version of the bench failed when its run lay more than 0.04 of a
+code from the aim. The bench now brackets the step edge with further runs
+(spread::next) until a run on the aimed code lies within 0.09 of a code of
+the edge, and fails after four. In the CI run 77 of the 80 seeds took
+their first run. At ff_hot the first run of sample 9 lay 0.106 of a code
+from its aim, that of sample 14 0.041, and that of sample 10 crossed the
+step by 0.064, so those seeds took two, two and three runs.
+
+Fix of the run time: the new bench first took 6969 CPU-seconds over its 80
+runs, and the whole sign-off 12111 against the budget of 12000, on the
+same 8-core machine (commit 2505505). The trim readings and the tail are
+now averaged over one whole cycle after the same lead instead of two.
+Four decks of that run re-run by hand with both windows (tt sample 3,
+ss_cold sample 14, ss_hot sample 5 and ff_hot sample 9) moved idd15 -
+idd0 by at most 0.003 % and the tail by at most 0.01 %. The untrimmed
+tail, which fed no row, is no longer read. The CI run of 4b925e7 then took
+10618 CPU-seconds.
+
+The change was reviewed by one fresh reviewer (design review, section 9),
+who reported four findings from operating points of the bias generator
+and the OTA over 20 seeds:
+
+* The mismatch of the trimmed tail has a sigma of 2.2 % at -40 C against
+  1.8 % at 27 C, because the trim corrects only at 27 C and gm/ID rises in
+  the cold, so the row holds with 1.4 points to spare at ss_cold. Not
+  fixed: a smaller sigma needs larger units in both the OTA and the bias
+  generator, or more units and current in the tail's path.
+* The tail diode's drain lies 7.7 mV below the tail node at ff_hot on
+  nominal devices and 11.9 mV below it with mismatch at ff, 1.98 V, which
+  moves the tail by under 0.2 %. Not fixed here. The replica's drain sits
+  at vbn, so its Vds falls to 0.12 V at 1.98 V where the input pair's is
+  1.1 V.
+* An aim taken by scaling the readings at the nominal reference misses by
+  up to 0.13 of a code. The bench interpolates between its three readings
+  instead and checks each run's own unrounded code; the aims landed within
+  0.004 of a code but for the noisy run above.
+* With every bias line pulled to its off rail and the reference still
+  driven, xmdc sinks a quarter of iref from vbpc, 501 nA at tt against an
+  off-current limit of 100 nA. This path existed before, through the DAC
+  units, and is left to the power-down mode, which needs a switch in it.
+  The replica also needs vcm: below about 0.4 V of vcm, vbn rises to the
+  supply, so a wake-up must bring vcm up before the bias.

@@ -520,3 +520,25 @@ were reported.
      - The settling and tail trim rows; the OTA's own row of 4.8 MHz,
        which the smaller tail still meets with 5.19 MHz at ss_hot in the
        same run.
+
+9 Finding on the held production trim
+=====================================
+
+The fix below was reviewed by one fresh reviewer, whose four findings are
+kept with their fixes in the design notes, section 21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - Code read at 1.8 V and 27 C and held: 9.21 % at ss_cold sample 12.
+     - serious
+     - Reference and DAC cascoded from iref, tail diode under an input
+       replica.
+     - The tail trim row at each worst rounding; ``make mirrors``.

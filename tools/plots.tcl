@@ -643,9 +643,9 @@ proc plots::draw_trim {build png title trim corners limit} {
     set colors {#1f5fa8 #404040 #c0392b #2e8b57}
     set plot {}
     foreach factor $factors color $colors {
-        set title [expr {$factor eq "worst" ? "worst rounding" : "reference x $factor"}]
+        set label [expr {$factor eq "worst" ? "worst rounding" : "reference x $factor"}]
         lappend plot [join [list $data index [lsearch $factors $factor] using 1:2 \
-            with points pt 7 ps 0.6 lc rgb '$color' title [Quote $title]]]
+            with points pt 7 ps 0.6 lc rgb '$color' title [Quote $label]]]
     }
     lappend plot [join [list $limit with lines dt 2 lw 1.5 lc rgb '#c0392b' \
         title [Quote [format "limit +/-%g %%" $limit]]]]
@@ -795,7 +795,7 @@ proc plots::main {arguments} {
     dict set captions trim "Trimmed tail current against the design $target_ua uA\
         at reference currents of 0.8, 1.0 and 1.2 of nominal and at each sample's\
         worst rounding of the code, with the code read at 1.8 V and 27 C and held\
-        at the corner [Described $trim_netlist], from the lines tail_ua_* of\
+        at the corner, [Described $trim_netlist], from the lines tail_ua_* of\
         spec/trim/CORNER_sample_N/command.log $of."
 
     # Plots, copied out once all are drawn

@@ -36,6 +36,14 @@ proc edited {name map} {
 }
 set serial 0
 
+test row-conditions {a row's own conditions follow its corners} -body {
+    set saved $characteristics::conditions
+    set characteristics::conditions {noise "code held from test"}
+    lindex [cells [table] "Output noise"] 0
+} -cleanup {
+    set characteristics::conditions $saved
+} -match glob -result {*, code held from test}
+
 test rows-read {names, limits and the stretch flag} {
     set rows [characteristics::rows [file join $cases rows.toml]]
     list [llength $rows] [dict get [lindex $rows 0] min] [dict get [lindex $rows 2] stretch] \
