@@ -272,13 +272,13 @@ capacitance with the OTA drains held. It then runs the model in Icarus
 and the transistor filter at 10 kHz, and compares the gains.
 
 The table below holds the parameters and figures that the model bench
-printed at each corner in the CI run of commit 81b740b on 2026-12-25, read
+printed at each corner in the CI run of commit 4b925e7 on 2026-12-26, read
 from spec/model/CORNER/command.log of that run. The OTA is the extracted
 netlist and the other blocks are schematic. The OTA gain is the slope of
 the summing-node transfer at zero output, and the fit residue is the rms
 error of the fifth-order fit over the swing.
 
-.. list-table:: Model parameters and figures, the CI run of commit 81b740b on 2026-12-25
+.. list-table:: Model parameters and figures, the CI run of commit 4b925e7 on 2026-12-26
    :header-rows: 1
 
    * - Figure
@@ -294,64 +294,64 @@ error of the fifth-order fit over the swing.
      - 946, 1277, 473
      - fF
    * - Summing-node capacitance CP
-     - 167.6
-     - 157.7
-     - 164.5
-     - 166.9
+     - 168.3
+     - 158.9
+     - 165.3
+     - 167.2
      - fF
    * - OTA DC gain at zero output
-     - 72.43
-     - 72.19
-     - 71.41
-     - 71.80
+     - 72.67
+     - 72.63
+     - 71.73
+     - 72.00
      - dB
    * - Residue of the transfer fit
      - 0.03
-     - 0.08
-     - 0.69
+     - 0.07
+     - 0.68
      - 0.01
      - uV rms
    * - Loop unity-gain frequency, ph1 and ph2
-     - 13.41, 5.93
-     - 15.39, 7.15
-     - 11.58, 4.87
-     - 11.72, 5.43
+     - 13.44, 5.96
+     - 15.44, 7.18
+     - 11.69, 4.92
+     - 11.92, 5.53
      - MHz
    * - Slew rate
-     - 2.32
-     - 2.29
+     - 2.26
      - 2.16
-     - 2.38
+     - 2.11
+     - 2.40
      - V/us
    * - Trim code
      - 6
-     - 7
      - 6
-     - 5
+     - 6
+     - 6
      - 
    * - Gain at 10 kHz, transistors
-     - 5.8482
-     - 5.8537
-     - 5.8483
-     - 5.8523
+     - 5.8484
+     - 5.8526
+     - 5.8485
+     - 5.8525
      - dB
    * - Gain at 10 kHz, model
-     - 5.8463
+     - 5.8465
+     - 5.8464
+     - 5.8456
      - 5.8461
-     - 5.8453
-     - 5.8459
      - dB
    * - Gain error, model against transistors
      - 0.0018
-     - 0.0076
+     - 0.0061
      - 0.0030
      - 0.0064
      - dB
    * - THD at 10 kHz, 0.8 Vpp, model
-     - -101.03
-     - -97.53
-     - -90.61
-     - -102.35
+     - -101.42
+     - -98.28
+     - -91.05
+     - -102.52
      - dBc
 
 The model's distortion is worst at ss_hot, where the OTA's transfer bends
