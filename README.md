@@ -151,13 +151,14 @@ tail node at the four corners (design notes, section 21).
 `make crossings` runs each block's shortest bench at the crossings of
 supply, temperature and passives against transistors, and the settle
 bench, the OTA-alone bench and a start-up with the CMFB node at the supply
-beside them. Its table, `doc/crossings.rst`, was made on commit bc1f1dc,
-whose circuits are those of the CI run above. Every row that it judges is
-met but the clock generator's current, 3.13 uA at ff, 1.98 V, 85 C with
-high R and C, which the row holds at the typical corner only.
-Settling reads at most 230.5 ns at the crossings, the noise 210.4 uV at
-ss, 1.62 V, 85 C with low R and C, the OTA alone at least 5.21 MHz, and a
-start-up with the CMFB node at the supply at most 26.5 us.
+beside them. Its table, `doc/crossings.rst`, was made on commit 4b925e7,
+the commit of the CI run above. Every row that it judges is met but the
+clock generator's current, 3.13 uA at ff, 1.98 V, 85 C with high R and C,
+which the row holds at the typical corner only. Settling reads at most
+235.9 ns at the crossings (ss, 1.98 V, -40 C), the noise 210.8 uV at ff,
+1.62 V, 85 C, the OTA alone at least 5.14 MHz (ss, 1.98 V, 85 C), and a
+start-up with the CMFB node at the supply at most 28.5 us. The trim runs
+there use nominal devices, so they judge no mismatch row.
 
 `signoff/pending` is empty: every row, cell and fault of the
 specification is built, and none is unmet in that run.
