@@ -2,6 +2,7 @@
 # spread.tcl             worst code rounding over the reference spread
 # ==========================================================================
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
 
 namespace eval spread {}
@@ -57,14 +58,8 @@ proc spread::Differences {readings} {
 
 # Piecewise-linear value of column 1 at factor f, inside the rows' span
 proc spread::Between {rows f} {
-    foreach earlier [lrange $rows 0 end-1] later [lrange $rows 1 end] {
-        lassign $earlier f0 y0
-        lassign $later   f1 y1
-        if {$f >= $f0 && $f <= $f1} {
-            return [expr {$y0 + ($y1 - $y0) * ($f - $f0) / ($f1 - $f0)}]
-        }
-    }
-    Fail "factor $f lies outside the readings"
+    return [measure::value_at [lmap row $rows {lindex $row 0}] \
+                [lmap row $rows {lindex $row 1}] $f]
 }
 
 # Reference factor at which the unrounded code reaches x; the code falls as

@@ -84,7 +84,6 @@ foreach factor $factors {
 # on the aimed side, so the others lie at a smaller error.
 set worst [spread::worst $readings $corner $trim::target $target]
 set factor [dict get $worst factor]
-set runs  {}
 set tails {}
 set taken {}
 for {set attempt 1} {$attempt <= 4} {incr attempt} {
@@ -95,9 +94,9 @@ for {set attempt 1} {$attempt <= 4} {incr attempt} {
 
     lassign [parse $log worst] tail code idd0 idd15
     set unrounded [trim::unrounded [expr {$idd15 - $idd0}] $trim::target]
-    lappend runs [list $factor $unrounded]
     lappend tails [list $factor $unrounded $tail $code]
 
+    set runs [lmap run $tails {lrange $run 0 1}]
     lassign [spread::next $readings $trim::target $worst $runs] action value
     if {$action eq "take"} {
         set taken [lindex $tails $value]
@@ -107,7 +106,7 @@ for {set attempt 1} {$attempt <= 4} {incr attempt} {
 }
 if {![llength $taken]} {
     puts stderr [format "tailtrim: no run within reach of the step edge %.1f at code %d after %d runs" \
-        [dict get $worst edge] [dict get $worst code] [llength $runs]]
+        [dict get $worst edge] [dict get $worst code] [llength $tails]]
     exit 1
 }
 lassign $taken factor unrounded tail code
@@ -117,6 +116,6 @@ puts [format "unrounded_worst = %.3f" $unrounded]
 puts [format "tail_ua_worst = %.4f" [expr {$tail * 1e6}]]
 puts [format "code_worst = %d" $code]
 puts [format "predicted_error_pct = %.3f" [expr {100.0 * [dict get $worst error]}]]
-puts [format "worst_runs = %d" [llength $runs]]
+puts [format "worst_runs = %d" [llength $tails]]
 
 puts [format "tail_error_pct = %.3f" [measure::worst $errors max]]
