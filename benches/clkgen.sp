@@ -183,6 +183,7 @@ else
   set failed = 1
 end
 
+rusage totiter equations
 shell tclsh $ROOT/benches/cpu.tcl
 if $failed = 1
   quit 1

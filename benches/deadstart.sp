@@ -19,6 +19,7 @@ set projroot = "$ROOT"
 alterparam supply = $trim_supply
 alterparam cmfb0 = 0
 alterparam code = 0
+rusage totiter equations
 reset
 option temp = $trim_temp
 tran 5n 42.3u 0 20n
@@ -26,6 +27,7 @@ meas tran dead_i0 avg i(vdd) from=40.25u to=42.25u
 let dead_reading = -dead_i0
 set dead_idd0 = "$&dead_reading"
 alterparam code = 15
+rusage totiter equations
 reset
 option temp = $trim_temp
 tran 5n 42.3u 0 20n
@@ -40,18 +42,21 @@ print code_shift
 alterparam code = 6
 alterparam clkon = 0
 alterparam clklevel = 0
+rusage totiter equations
 reset
 option temp = $trim_temp
 tran 5n 42.3u 0 20n
 meas tran held_i6 avg i(vdd) from=40.25u to=42.25u
 set held_i6 = "$&held_i6"
 alterparam clkon = 1
+rusage totiter equations
 reset
 option temp = $trim_temp
 tran 5n 42.3u 0 20n
 meas tran clocked_i6 avg i(vdd) from=40.25u to=42.25u
 let held_reading_error_pct = 100 * ($held_i6 / clocked_i6 - 1)
 print held_reading_error_pct
+rusage totiter equations
 shell tclsh $projroot/benches/cpu.tcl
 .endc
 

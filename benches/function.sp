@@ -15,6 +15,7 @@ set projroot = "$ROOT"
 tran 5n 130u 0 20n
 let vod = v(outp) - v(outn)
 wrdata function.dat vod
+rusage totiter equations
 shell tclsh $projroot/benches/cpu.tcl
 .endc
 

@@ -80,6 +80,7 @@ proc held::hold {level} {
 alterparam clkon = 0
 alterparam clklevel = @LEVEL@
 alterparam cmclose = $clocked_off@LEVEL@
+rusage totiter equations
 reset
 op
 let held_cm = (v(outp) + v(outn)) / 2
@@ -134,7 +135,8 @@ proc held::probe_runs {prefix {modes {dm cm}} {stem ""}} {
         }
         foreach {source other file} {v i voltage i v current} {
             append lines "alterparam ${other}acp = 0\nalterparam ${other}acn = 0\n"
-            append lines "alterparam ${source}acp = 1\nalterparam ${source}acn = $sign\nreset\n"
+            append lines "alterparam ${source}acp = 1\nalterparam ${source}acn = $sign\n"
+            append lines "rusage totiter equations\nreset\n"
             append lines "ac dec 40 1k 1g\n"
             append lines "let probe_v = (v(${prefix}drvp) $combine v(${prefix}drvn)) / 2\n"
             append lines "let probe_i = (i(${sources}vprp) $combine i(${sources}vprn)) / 2\n"

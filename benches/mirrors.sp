@@ -33,6 +33,7 @@ xota vcm vcm outp outn outp outn vbcm tail vbp vbpc vbnc vbn vbcm vcm
 .control
 set num_threads=1
 alterparam supply = 1.8
+rusage totiter equations
 reset
 option temp = 27
 op
@@ -42,6 +43,7 @@ let reading = 1e3 * (v(xbias.dn) - v(xbias.dr))
 set dn_test = "$&reading"
 
 alterparam supply = {vdd}
+rusage totiter equations
 reset
 op
 let tail_test_ua = $tail_test

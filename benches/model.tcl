@@ -53,6 +53,7 @@ append deck ".include $root/benches/trim.ctl\n"
 append deck {.control
 alterparam clkon = 0
 alterparam clklevel = 0
+rusage totiter equations
 reset
 option reltol=1e-6 vntol=1e-9 abstol=1e-15
 dc v.xdut.vxp -0.45 0.45 0.0125
@@ -63,6 +64,7 @@ wrdata transfer.dat vod vsd
 append deck [held::probe_runs xdut. dm ph2_]
 append deck {alterparam cground = 1
 alterparam icap = 1
+rusage totiter equations
 reset
 ac lin 1 100k 100k
 wrdata arrays.dat v(xdut.sump) v(xdut.sumn) i(vc1) i(vc2) i(vc3)
@@ -70,6 +72,7 @@ alterparam cground = 1e-18
 alterparam icap = 0
 alterparam cinject = 1e-12
 alterparam slewstep = 1.6
+rusage totiter equations
 reset
 tran 0.5n 2u 0 1n
 let vod = v(outp) - v(outn)
@@ -77,6 +80,7 @@ wrdata slew.dat vod
 alterparam cinject = 1e-18
 alterparam slewstep = 0
 alterparam clklevel = 1
+rusage totiter equations
 reset
 }
 append deck [held::probe_runs xdut. dm ph1_]

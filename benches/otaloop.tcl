@@ -72,11 +72,12 @@ foreach line [held::closure precharge] {
 # trimmed code.
 append deck ".control\nset num_threads=1\n"
 foreach code {0 15} {
-    append deck "alterparam code = $code\nreset\nop\n"
+    append deck "alterparam code = $code\nrusage totiter equations\nreset\nop\n"
     append deck "let tail_reading = i(vtail)\nset tail$code = \"\$&tail_reading\"\n"
 }
 append deck "set trim_code = `tclsh $root/trim/trim.tcl -target [design::tail_step] \$tail0 \$tail15`\n"
 append deck {alterparam code = $trim_code
+rusage totiter equations
 reset
 op
 let output_cm = (v(outp) + v(outn)) / 2 - v(vcm)

@@ -19,6 +19,7 @@ set projroot = "$ROOT"
 tran 5n $&tstop 0 20n
 let vod = v(outp) - v(outn)
 wrdata response.dat vod
+rusage totiter equations
 shell tclsh $projroot/benches/cpu.tcl
 .endc
 

@@ -126,9 +126,10 @@ proc rewire::deck {title circuit root} {
     return $deck
 }
 
-# Deck tail: the run's CPU seconds, then the end
+# Deck tail: the run's work count (ngspice's iterations and equations since
+# the last reset) and CPU seconds, then the end
 proc rewire::finish {root} {
-    return ".control\nshell tclsh $root/benches/cpu.tcl\n.endc\n.end\n"
+    return ".control\nrusage totiter equations\nshell tclsh $root/benches/cpu.tcl\n.endc\n.end\n"
 }
 
 # Runs the deck in the current folder and returns its log. Any ngspice

@@ -15,11 +15,13 @@ set projroot = "$ROOT"
 * 90 uV and default tolerances accept node errors near 1 mV.
 .control
 alterparam vod0 = -0.8
+rusage totiter equations
 reset
 option reltol=1e-6 vntol=1e-8 abstol=1e-14
 tran 1n 31.2u 0 1n
 let vod = v(outp) - v(outn)
 wrdata settle.dat vod v(xdut.ph2) v(xdut.ph2e)
+rusage totiter equations
 shell tclsh $projroot/benches/cpu.tcl
 .endc
 

@@ -14,11 +14,13 @@ set projroot = "$ROOT"
 .control
 alterparam vramp = 1
 alterparam icon = 0
+rusage totiter equations
 reset
 tran 5n 110u 0 20n uic
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
 wrdata startup.dat vod vocm
+rusage totiter equations
 shell tclsh $projroot/benches/cpu.tcl
 .endc
 

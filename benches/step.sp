@@ -13,10 +13,12 @@ set projroot = "$ROOT"
 
 .control
 alterparam vod0 = -0.8
+rusage totiter equations
 reset
 tran 5n 60u 0 20n
 let vod = v(outp) - v(outn)
 wrdata step.dat vod
+rusage totiter equations
 shell tclsh $projroot/benches/cpu.tcl
 .endc
 

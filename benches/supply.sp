@@ -15,6 +15,7 @@ tran 5n 40.3u 0 20n
 meas tran supply avg i(vdd) from=30.25u to=40.25u
 let idd_ua = -supply / 1u
 print idd_ua
+rusage totiter equations
 shell tclsh $projroot/benches/cpu.tcl
 .endc
 

@@ -89,7 +89,7 @@ proc switches::deck {groups header netlist root} {
         append deck "let worst$name = vecmax(r$name) / 1k\n"
         append deck "print worst$name\n"
     }
-    append deck "shell tclsh $root/benches/cpu.tcl\n.endc\n.end\n"
+    append deck "rusage totiter equations\nshell tclsh $root/benches/cpu.tcl\n.endc\n.end\n"
     return $deck
 }
 

@@ -22,6 +22,7 @@ set reading {
 op
 let tail_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&tail_vbcm
+rusage totiter equations
 reset
 tran 2n 3.3u 0 10n
 meas tran tail_avg avg i(v.xdut.vtail) from=2.25u to=3.25u

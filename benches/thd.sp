@@ -25,6 +25,7 @@ option reltol=1e-5 vntol=1e-7 abstol=1e-13
 tran 2n 430u 0 10n
 let vod = v(outp) - v(outn)
 wrdata thd.dat vod
+rusage totiter equations
 shell tclsh $projroot/benches/cpu.tcl
 .endc
 

@@ -6,7 +6,9 @@
 * returns, and leaves the circuit reset at the run's own supply and
 * temperature with that code held and the input on. The readings start
 * from a settled CMFB node; the dead-start bench covers a dead one. The
-* including deck sets projroot first.
+* including deck sets projroot first. A reset zeroes ngspice's counters,
+* so the work since the last one (iterations and circuit equations) is
+* printed before each, as every bench does; tools/work.tcl sums them.
 
 .control
 set num_threads=1
@@ -24,11 +26,13 @@ alterparam supply = $trim_supply
 * A reset returns the temperature to the run's own, so the test
 * temperature is set again after each one.
 alterparam code = 0
+rusage totiter equations
 reset
 option temp = $trim_temp
 op
 let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm
+rusage totiter equations
 reset
 option temp = $trim_temp
 tran 2n 3.3u 0 10n
@@ -38,11 +42,13 @@ set trim_idd0 = "$&trim_reading"
 
 * code 15
 alterparam code = 15
+rusage totiter equations
 reset
 option temp = $trim_temp
 op
 let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm
+rusage totiter equations
 reset
 option temp = $trim_temp
 tran 2n 3.3u 0 10n
@@ -59,10 +65,12 @@ echo "trim code $trim_code from idd0 $trim_idd0 idd15 $trim_idd15"
 * code held at the run's supply and temperature
 alterparam code = $trim_code
 alterparam supply = {vdd}
+rusage totiter equations
 reset
 op
 let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm
 alterparam live = 1
+rusage totiter equations
 reset
 .endc
