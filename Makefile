@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function step settle supply startup loop noise trim model
 
-.PHONY: all test unit build signoff cputime typical carray luts size predict clean
+.PHONY: all test unit build signoff work typical carray luts size predict clean
 
 all: carray
 
@@ -45,7 +45,7 @@ layout-png: layout
 # --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
-test: unit build signoff cputime
+test: unit build signoff work
 
 unit:
 	tclsh tests/all.tcl tests/design tests/trim tests/measure tests/benches tests/tools
@@ -54,8 +54,8 @@ build: carray size layout
 
 # Each configuration runs whole. Only a last line of SIGNOFF PASS is
 # signed off, and SIGNOFF OPEN lists what stands in signoff/pending.
-# GNU time records the whole loop as one process, so every configuration
-# and every fault rerun counts against the CPU budget.
+# GNU time records the whole loop as one process, for the records of the
+# work target.
 signoff: carray layout
 	@mkdir -p build
 	/usr/bin/time -f 'wall_s = %e\ncpu_user_s = %U\ncpu_system_s = %S' -o build/signoff.time \
@@ -64,10 +64,18 @@ signoff: carray layout
 	        signoff run $$config; \
 	    done'
 
-# CPU seconds of the whole sign-off against 200 CPU-minutes, with the
-# seconds of each bench
-cputime:
-	tclsh tools/cputime.tcl -limit 12000 build/signoff.time \
+# Work of the whole sign-off, every configuration and every fault rerun, in
+# ngspice iterations times circuit equations: a count that every machine
+# reads alike (tools/work.tcl). The limit is 85 % of the count of commit
+# 212c0a3, 25354318663, whose benches are those of a6bdc87: a6bdc87 took
+# 14080 CPU-seconds on the slower machines, and 85 % of that is what 2
+# such cores run in 100 minutes. The CPU seconds and wall time of each
+# bench and of the whole run are printed beside it, with the machine's
+# cores and processor, as records.
+WORK_LIMIT = 21551170863
+
+work:
+	tclsh tools/work.tcl -limit $(WORK_LIMIT) build/signoff.time \
 	    $(CONFIGS:signoff/%.toml=build/signoff/%)
 
 # every bench of the whole filter at the typical corner, nominal devices

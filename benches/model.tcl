@@ -55,7 +55,10 @@ alterparam clkon = 0
 alterparam clklevel = 0
 rusage totiter equations
 reset
-option reltol=1e-6 vntol=1e-9 abstol=1e-15
+* At these tolerances Newton misses from one held point to the next, and
+* the point is solved again from the start; noopiter sends it straight to
+* gmin stepping, which lands on the same point in a tenth of the work.
+option reltol=1e-6 vntol=1e-9 abstol=1e-15 noopiter
 dc v.xdut.vxp -0.45 0.45 0.0125
 let vod = v(outp) - v(outn)
 let vsd = v(xdut.sump) - v(xdut.sumn)

@@ -133,12 +133,14 @@ proc rewire::finish {root} {
 }
 
 # Runs the deck in the current folder and returns its log. Any ngspice
-# error ends the bench.
+# error ends the bench. ngspice writes its output a line at a time, as
+# signoff runs its decks, so that what a shell command prints from inside
+# the run (benches/cpu.tcl) cannot land in the middle of one of its lines.
 proc rewire::run {name deck} {
     set channel [open $name.sp w]
     puts -nonewline $channel $deck
     close $channel
-    catch {exec ngspice -b $name.sp 2>@1} log
+    catch {exec stdbuf -oL ngspice -b $name.sp 2>@1} log
     set channel [open $name.log w]
     puts $channel $log
     close $channel

@@ -17,13 +17,9 @@ set factors   {0.8 1.0 1.2}
 set circuit [rewire::bonas $root {tail tailsense} {{vtail tailsense vss 0}}]
 
 # Tail current over one whole cycle, mid-phase to mid-phase, at the run's
-# own supply and temperature
+# own supply and temperature. trim.ctl leaves the circuit reset there with
+# the code held and the CMFB node started at its reference.
 set reading {
-op
-let tail_vbcm = v(xdut.vbcm)
-alterparam cmfb0 = $&tail_vbcm
-rusage totiter equations
-reset
 tran 2n 3.3u 0 10n
 meas tran tail_avg avg i(v.xdut.vtail) from=2.25u to=3.25u
 }

@@ -9,6 +9,14 @@
 * including deck sets projroot first. A reset zeroes ngspice's counters,
 * so the work since the last one (iterations and circuit equations) is
 * printed before each, as every bench does; tools/work.tcl sums them.
+*
+* The operating points that read the CMFB reference go straight to gmin
+* stepping (noopiter, which the next reset clears). In a plain op the
+* clock stands still and the integrator's and the CMFB's nodes float, so
+* from a reset's zero start ngspice's first Newton attempt fails and its
+* dynamic gmin stepping often does too. vbcm is a node of the bias
+* generator, which these nodes do not load, so it comes out the same by
+* either route.
 
 .control
 set num_threads=1
@@ -29,6 +37,7 @@ alterparam code = 0
 rusage totiter equations
 reset
 option temp = $trim_temp
+option noopiter
 op
 let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm
@@ -45,6 +54,7 @@ alterparam code = 15
 rusage totiter equations
 reset
 option temp = $trim_temp
+option noopiter
 op
 let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm
@@ -67,6 +77,7 @@ alterparam code = $trim_code
 alterparam supply = {vdd}
 rusage totiter equations
 reset
+option noopiter
 op
 let trim_vbcm = v(xdut.vbcm)
 alterparam cmfb0 = $&trim_vbcm

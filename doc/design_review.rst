@@ -64,7 +64,8 @@ limit would have been missed or a check would have passed falsely.
        CPU-minutes.
      - serious
      - Benches start from .ic near the steady state, run lengths are
-       bounded, and the whole run is budgeted at 200 CPU-minutes.
+       bounded, and the whole run's work, in ngspice iterations times
+       circuit equations, is held to a limit (``make work``).
      - The CI log, recorded in the README.
    * - R6
      - A noise estimate from ph2 alone misses the wider ph1 noise band.
@@ -145,7 +146,7 @@ review of the changed plan found the faults below.
      - minor
      - Readings start from .ic near the steady state and average two whole
        cycles after 2.25 us, so each takes 4.3 us of simulated time.
-     - The CPU times in the README.
+     - The work table in the README.
    * - T4
      - A reading window that starts on a clock edge carries switch charge
        into one reading and not the other.
@@ -259,10 +260,9 @@ and function benches.
        the OTA's own configuration.
      - serious
      - The circuit fault is aimed at the switch row (4 runs), and
-       ``make signoff`` runs every configuration under GNU time as one
-       process, whose CPU seconds ``make cputime`` holds to 200
-       CPU-minutes.
-     - ``tools/cputime.tcl`` with ``tests/tools/cputime.test``, and the
+       ``make work`` sums the work of every configuration and every
+       fault rerun and holds it to its limit.
+     - ``tools/work.tcl`` with ``tests/tools/work.test``, and the
        CI log.
    * - P2
      - Once the OTA's layout key is set, a patch to cells/ota.spice
