@@ -17,11 +17,13 @@ carray: cells/carray.spice
 cells/carray.spice: cells/carray.tcl
 	tclsh $< > $@
 
+# The four corners' tables are built two at a time, one ngspice run each,
+# so that a 2-core machine builds them in half the time.
 luts:
-	$(MAKE) -C design luts
+	$(MAKE) -C design -j2 luts
 
 size:
-	$(MAKE) -C design size
+	$(MAKE) -C design -j2 size
 
 predict:
 	$(MAKE) -C design predict

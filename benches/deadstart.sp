@@ -37,25 +37,6 @@ set dead_idd15 = "$&dead_reading"
 set dead_code = `tclsh $projroot/trim/trim.tcl $dead_idd0 $dead_idd15`
 let code_shift = abs($dead_code - $trim_code)
 print code_shift
-
-* The same start with the clock held, the reading this procedure replaces
-alterparam code = 6
-alterparam clkon = 0
-alterparam clklevel = 0
-rusage totiter equations
-reset
-option temp = $trim_temp
-tran 5n 42.3u 0 20n
-meas tran held_i6 avg i(vdd) from=40.25u to=42.25u
-set held_i6 = "$&held_i6"
-alterparam clkon = 1
-rusage totiter equations
-reset
-option temp = $trim_temp
-tran 5n 42.3u 0 20n
-meas tran clocked_i6 avg i(vdd) from=40.25u to=42.25u
-let held_reading_error_pct = 100 * ($held_i6 / clocked_i6 - 1)
-print held_reading_error_pct
 rusage totiter equations
 shell tclsh $projroot/benches/cpu.tcl
 .endc

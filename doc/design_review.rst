@@ -181,8 +181,9 @@ review of the changed plan found the faults below.
      - The trim reads the supply current at codes 0 and 15 with the clock
        running and takes the code from the difference, after a 40-cycle
        wait on the tester.
-     - The project row ``trim_dead_start`` (deadstart bench), which also
-       prints the held reading's error.
+     - The project row ``trim_dead_start`` (deadstart bench). The held
+       reading itself read 29 to 30 % low in the CI run of commit
+       4b3dd97, the last that took it (design notes, section 22).
 
 4 Findings on the first landing
 ===============================
