@@ -627,3 +627,79 @@ and the OTA over 20 seeds:
   units, and is left to the power-down mode, which needs a switch in it.
   The replica also needs vcm: below about 0.4 V of vcm, vbn rises to the
   supply, so a wake-up must bring vcm up before the bias.
+
+22 Sign-off budget in CPU seconds
+=================================
+
+The CI run of commit a6bdc87 on this project's machine took 10221
+CPU-seconds of sign-off, under the budget of 12000 that ``make test`` then
+held. On other machines the same commit signed both configurations off and
+then failed that budget with 14080 CPU-seconds in 2037 s. A budget in
+seconds passes or fails with the machine and its load, not with the
+design; at that cost a 2-core machine of the slower kind needs about 117
+minutes for the sign-off alone, where CI has 120 in all.
+
+Fix of the gate: every bench prints ngspice's iteration and equation
+counters before each reset, which zeroes them, and at its end, and
+``make work`` (``tools/work.tcl``) sums iterations times circuit equations
+over every run of every configuration and fault rerun. The count is the
+same on every machine. Commit 212c0a3 adds only that printing to
+a6bdc87; its count is 25354318663, and the gate is 85 % of it, which on
+the slower machines is 11968 CPU-seconds, 100 minutes on 2 cores. The CPU
+seconds and wall time stay printed as records with the machine's cores
+and processor.
+
+Fix of the cost, where a figure stays as it was. The iteration counts
+below are from the sign-off run of 212c0a3 (``make signoff`` on a clean
+clone) and the CI run of 4b3dd97, whose values.csv files are identical in
+both configurations:
+
+* A plain operating point leaves the integrator's and the CMFB's nodes
+  floating, and ngspice's first Newton attempt from a reset's zero start
+  fails, then often its dynamic gmin stepping, before true gmin stepping
+  lands: 1533 iterations for the first reading of the CMFB reference in
+  the supply bench at tt. The three such operating points of
+  ``trim.ctl`` go straight to gmin stepping (noopiter), 119 iterations
+  there; they only read vbcm, a node of the bias generator that the
+  floating nodes do not load. The tail reading of the trim bench no
+  longer repeats the operating point at the held code that ``trim.ctl``
+  has just taken. The trim bench's work fell from 12544 to 8883 million.
+* The model bench's held DC sweep runs at reltol 1e-6 and abstol 1e-15,
+  where Newton misses from one point to the next, so each of its 73
+  points was solved again through both gmin steppings: 154979 iterations,
+  more than half the bench's work. With noopiter it takes 16063, and the transfer lies
+  within 1.1e-7 V of the earlier one at the four corners.
+* The dead-start bench no longer reads the supply current with the clock
+  held, which no row judged. It last read 29 to 30 % below the clocked
+  reading at the four corners (CI run of commit 4b3dd97). The bench's
+  work fell from 0.97 to 0.62 billion (CI run of e89cf30).
+* The command benches now run ngspice line-buffered. Fully buffered, the
+  cpu_s line of ``benches/cpu.tcl`` had landed inside one of ngspice's
+  lines in the OTA's otaloop log, where neither table could read it.
+
+Tried and not kept, on copies changed by hand, which name no run:
+
+* noopiter on every operating point, from the fixture. In the model
+  bench's deck the transient's operating point of the trim readings then
+  failed both gmin steppings and source stepping, and ngspice's transient
+  operating point took over; the readings moved by 0.05 %.
+* The trim readings with a 50 ns step limit instead of 10 ns. The step
+  idd15 - idd0 moved by under 0.02 % at tt, but at ss_cold four of the 20
+  seeds took another worst-rounding reference, and the tail error of
+  sample 6 moved from 4.885 % to 4.715 %.
+* The clock generator bench with a step limit of 0.5 or 1 ns instead of
+  its 0.1 ns step: the non-overlap moved by up to 1.3 ns and the current
+  by up to 2 % at ss_cold.
+
+In the CI run of commit e89cf30 the whole sign-off's work was
+19022990771, 75.0 % of 212c0a3's, with values.csv files identical to
+212c0a3's in both configurations.
+
+What stands in the way of a deeper cut: the trim bench is 47 % of the
+work. Each of its four references takes three transients of 3.3 us. Their
+2.25 us lead, cut to 1.25 us on a copy changed by hand, moved the trim
+step by 0.044 % at tt, and each transient's own operating point, with the
+floating nodes held by .ic, needs up to about 1500 iterations by
+ngspice's default route and fails by the short one in some decks. The settle bench, 13 %, needs its lead at
+ss_cold, where the start sits 186 uV from the settled output and closes
+with the filter's time constant.

@@ -41,7 +41,11 @@ trim and model.
 ## 2 Results
 
 The figures below come from the CI run of 2026-12-26, which ran `.ci/run`
-with an empty HOME on a clean clone of commit 4b925e7. That is one whole
+with an empty HOME on a clean clone of commit 4b925e7. The CI run of
+commit e89cf30, whose benches cost a quarter less work (section 6),
+printed the same values in both configurations as the sign-off of commit
+212c0a3, whose benches are those of a6bdc87, and the figures below
+again. That is one whole
 `signoff run signoff/bonas.toml` over the four corners of the locked limits
 (tt, ss_cold, ss_hot and ff_hot), with 10 mismatch seeds on the DC gain and
 20 on the tail current, followed by `signoff run signoff/ota.toml`. Every
@@ -187,9 +191,10 @@ Longer records and the datasheet's figures are make targets run by hand:
 `make test` runs the unit tests, builds the lookup tables, the OTA sizing
 and the OTA layout (`make layout`, into `build/layout/`) from source, runs
 `signoff run` on each configuration in `signoff/` under GNU time, and holds
-the CPU seconds of that whole run to 200 CPU-minutes. The project needs the
+the work of that whole run to its limit (`make work`, section 6). The
+project needs the
 `signoff` command of this workplace, ngspice 45, Icarus Verilog 13, Magic,
-tclsh 8.6 with tcllib, make and GNU time, and the sky130A PDK under
+tclsh 8.6 with tcllib, make, stdbuf and GNU time, and the sky130A PDK under
 `$PDK_ROOT`; KLayout draws the layout picture (`make layout-png`) and
 gnuplot the datasheet's curves (`make plots`). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; an item left in
@@ -211,7 +216,7 @@ gnuplot the datasheet's curves (`make plots`). Only a last line of
 | `trim/` | the production-trim script |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest unit tests; `tests/cases/` holds inputs that the tests use, `tests/faults/` the planted faults |
-| `tools/` | CPU-time table of a sign-off run, table writers of the crossings, records and datasheet, the plot script |
+| `tools/` | work table of a sign-off run, table writers of the crossings, records and datasheet, the plot script |
 | `doc/` | datasheet with its plots and records, design review, design notes, corner crossings and the layout picture |
 
 ## 5 Not applicable
@@ -222,37 +227,60 @@ delays of poly resistors and gate-oxide loads. The specification's logic checks 
 OpenROAD flow and a planted logic fault) therefore have nothing to judge
 and are not applicable.
 
-## 6 CI time
+## 6 Work and CI time
 
-The CI run of section 2 ran `.ci/run` on a clean clone of commit 4b925e7
-with an empty HOME and nothing else on the machine, which has 8 cores
-(AMD EPYC). It took 2007 s and ended both configurations in `SIGNOFF
-PASS`. Its two sign-off runs, timed as one process with GNU time
-(`build/signoff.time`), took 1537 s and 10618 CPU seconds (177.0
-CPU-minutes) against the budget of 200 CPU-minutes, so on 2 cores they
-need about 90 minutes. CPU seconds follow the machine: the sign-off of
-commit 95c467e read 8950 CPU seconds on one machine and 17051 on another.
-The CPU seconds that
-ngspice spent in each bench, summed over its runs (`make cputime`; the
-model bench's Icarus runs are not in it), were:
+The sign-off's cost is held as work, a count that every machine reads
+alike: for each ngspice run, its Newton iterations times its circuit
+equations, summed over the stretches between resets. Every bench prints
+ngspice's counters (`rusage totiter equations`) before each reset, which
+zeroes them, and at its end. `make work` (`tools/work.tcl`) sums the work
+over every run of both configurations and of the fault reruns, fails when
+an analysis is left without a count after it, and fails above
+21551170863, 85 % of the count of commit 212c0a3. That commit adds only
+the printing to a6bdc87, whose sign-off read 14080 CPU-seconds on the
+slower machines where its CI failed, and 85 % of that is what 2 such cores
+run in 100 minutes. The runs of Icarus, Magic, KLayout and Netgen and the
+sign-off command itself are not counted; their CPU seconds are printed
+as a record.
 
-| Configuration | Bench | Runs | CPU seconds |
-|---|---|---|---|
-| bonas | trim | 80 | 5565 |
-| bonas | settle | 4 | 1031 |
-| bonas | model | 4 | 824 |
-| bonas | step | 14 | 712 |
-| bonas | deadstart | 4 | 382 |
-| bonas | function | 4 | 330 |
-| bonas | loop | 8 | 284 |
-| bonas | startup | 4 | 270 |
-| bonas | clkgen | 9 | 209 |
-| bonas | noise | 4 | 125 |
-| bonas | supply | 1 | 37 |
-| bonas | tgate | 4 | 1 |
-| ota | otaloop | 4 | 11 |
-| total | | | 9779 |
+The CI run of commit e89cf30 ran `.ci/run` with an empty HOME on a clean
+clone, with nothing else on the machine (8 cores, AMD EPYC). It took
+2021 s and ended both configurations in `SIGNOFF PASS`, with values.csv
+files identical to those of 212c0a3 (`make signoff` on a clean clone),
+whose benches are those of a6bdc87. Its work was 19022990771, 75.0 % of
+212c0a3's and 88.3 % of the limit. The two sign-off runs, timed as one
+process with GNU time, took 1616 s and 11732 CPU-seconds, of which 98
+were outside ngspice. These seconds are records of that machine on that
+day: the CI run of 4b3dd97 on the same machine read 12667 CPU-seconds
+for 2 % more work, and that of a6bdc87 had read 10221 for 33 % more.
+Scaled from a6bdc87's 14080 CPU-seconds on the slower machines, the
+sign-off of e89cf30 needs about 88 minutes on 2 such cores.
 
-Each trim run reads the production trim at three reference currents and
-at the seed's worst rounding of the code, with every reading and the tail
+| Configuration | Bench | Runs | Work of 212c0a3, 1e9 | Work of e89cf30, 1e9 | CPU seconds of e89cf30 |
+|---|---|---|---|---|---|
+| bonas | trim | 80 | 12.54 | 8.88 | 5989 |
+| bonas | settle | 4 | 2.48 | 2.45 | 1345 |
+| bonas | model | 4 | 2.22 | 1.20 | 683 |
+| bonas | model, rerun of the damping-array fault | 4 | 2.22 | 1.20 | 676 |
+| bonas | step | 14 | 1.70 | 1.61 | 991 |
+| bonas | deadstart | 4 | 0.99 | 0.62 | 353 |
+| bonas | function | 4 | 0.88 | 0.86 | 417 |
+| bonas | startup | 4 | 0.72 | 0.69 | 353 |
+| bonas | loop | 8 | 0.69 | 0.62 | 352 |
+| bonas | clkgen | 9 | 0.53 | 0.53 | 263 |
+| bonas | noise | 4 | 0.28 | 0.26 | 153 |
+| bonas | supply | 1 | 0.08 | 0.08 | 41 |
+| ota | otaloop | 4 | 0.01 | 0.01 | 16 |
+| bonas | tgate and its fault rerun | 8 | 0.00 | 0.00 | 3 |
+| total | | | 25.35 | 19.02 | 11634 |
+
+The cuts change no figure: every value that the two configurations'
+tables hold is the same, to the digits printed. The operating points that
+read the CMFB reference go straight to gmin stepping, the trim bench's
+tail reading no longer repeats the operating point that the trim has
+just taken, the model bench's held DC sweep goes straight to gmin
+stepping at each point, and the dead-start bench no longer takes the
+held-clock reading that no row judged (design notes, section 22). Each
+trim run reads the production trim at three reference currents and at
+the seed's worst rounding of the code, with every reading and the tail
 averaged over one whole clock cycle.
