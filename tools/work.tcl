@@ -16,10 +16,11 @@
 # Each BUILD is one configuration's sign-off folder. Its benches are the
 # folders under spec/, one run folder a corner or sample, and a planted
 # fault's reruns, under faults/NAME/run/spec/, are rows of their own. The
-# limit applies to the work of all BUILD folders together. The CPU seconds of each bench (benches/cpu.tcl) and the whole
-# run's CPU seconds and wall time from TIMEFILE, GNU time's record of the
-# sign-off, are printed beside it with the machine's cores and processor,
-# as records: they follow the machine and gate nothing.
+# limit applies to the work of all BUILD folders together. The CPU
+# seconds of each bench (benches/cpu.tcl) and the whole run's CPU seconds
+# and wall time from TIMEFILE, GNU time's record of the sign-off, are
+# printed beside it with the machine's cores and processor, as records:
+# they follow the machine and gate nothing.
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 

@@ -92,6 +92,21 @@ test table {a two-bench table of known counts sums per bench} {
         spec/loop/tt/command.log "pm_dm_deg = 70"]]
 } {loop {1 24 3.0} step {2 3000 30.75}}
 
+test faults {a fault's reruns are rows of their own; a fault judged by LVS alone has none} {
+    work::table [build [list \
+        spec/model/tt/blocks.log "[segment 10 20]cpu_s = 2" \
+        faults/carray/run/spec/model/tt/blocks.log "[segment 30 20]cpu_s = 1" \
+        faults/carray/run/spec/model/ss_hot/blocks.log "[segment 20 20]cpu_s = 1" \
+        faults/carray/run.log "the sign-off's own log of the rerun" \
+        faults/swapped/run/cells/ota/netgen.log "Circuits match uniquely."]]
+} {model {1 200 2.0} fault:carray:model {2 1000 2.0}}
+
+test fault-uncounted {a fault rerun without a count fails} -body {
+    work::table [build [list \
+        spec/model/tt/blocks.log "[segment 10 20]cpu_s = 2" \
+        faults/carray/run/spec/model/tt/blocks.log "cpu_s = 1"]]
+} -returnCodes error -match glob -result {work: no work count in *faults/carray/run/spec/model/tt}
+
 test no-spec {a folder without a spec folder fails} -body {
     work::table [file join $scratch nothing-here]
 } -returnCodes error -match glob -result {work: no spec folder*}
