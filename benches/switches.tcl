@@ -89,7 +89,7 @@ proc switches::deck {groups header netlist root} {
         append deck "let worst$name = vecmax(r$name) / 1k\n"
         append deck "print worst$name\n"
     }
-    append deck "rusage totiter equations\nshell tclsh $root/benches/cpu.tcl\n.endc\n.end\n"
+    append deck ".endc\n[rewire::finish $root]"
     return $deck
 }
 
